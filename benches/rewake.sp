@@ -1,0 +1,20 @@
+ibawave wake-up after a 90 ns sleep between bursts
+.include ../cir/ibawave.spice
+
+vdd vdd 0 {vdd}
+ven enable 0 pwl(0 {vdd} 100n {vdd} 101n 0 190n 0 191n {vdd})
+ren enable en 50
+xdut rfin rfout en vdd 0 ibawave
+
+vsrc emf 0 dc 0 sin(0 20m 500meg)
+rsrc emf p1 50
+cin p1 rfin 100p
+cout rfout load 1n
+rload load 0 50
+
+.control
+save v(emf) v(load) v(en)
+tran 20p 1000n 150n 20p
+wrdata wake.txt v(emf) v(load) v(en)
+.endc
+.end

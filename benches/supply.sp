@@ -1,0 +1,34 @@
+ibawave supply current awake and after a long sleep
+.include ../cir/ibawave.spice
+
+vdd vdd 0 {vdd}
+ven enable 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+ren enable en 50
+xdut rfin rfout en vdd 0 ibawave
+
+rsrc p1 0 50
+cin p1 rfin 100p
+cout rfout load 1n
+rload load 0 50
+
+* the awake operating point, as a start for the solver
+.nodeset v(rfin)=0.88 v(xdut.y)=1.15 v(rfout)=0.4 v(xdut.iref)=0.88 v(xdut.vbp1)=0.7 v(xdut.vbp2)=0.7 v(xdut.vbp3)=0.7 v(xdut.vret1)=0.87 v(xdut.vret2)=0.83
++ v(xdut.vbnl)=0.96 v(xdut.vbnb)=0.84 v(xdut.xref.ng)=0.91 v(xdut.xref.nc)=1.1 v(xdut.xref.pg)=0.78 v(xdut.xref.pc)=0.64
++ v(xdut.xref.px)=0.77 v(xdut.xref.n1)=0.23 v(xdut.xref.nm)=0.32 v(xdut.xref.ns)=0.14
+
+.control
+tran 1n 101u 0 20n
+meas tran ion avg i(vdd) from=0.8u to=1u
+meas tran ioff1 avg i(vdd) from=1.95u to=2u
+meas tran ioff10 avg i(vdd) from=10.95u to=11u
+meas tran ioff100 avg i(vdd) from=100.9u to=101u
+let idd_on = -ion*1e3
+let idd_off_1us = -ioff1*1e6
+let idd_off_10us = -ioff10*1e6
+let idd_off = -ioff100*1e6
+echo "idd_on_ma = $&idd_on"
+echo "idd_off_1us_ua = $&idd_off_1us"
+echo "idd_off_10us_ua = $&idd_off_10us"
+echo "idd_off_ua = $&idd_off"
+.endc
+.end

@@ -1,0 +1,21 @@
+ibawave wake-up from the en-low operating point under a 500 MHz tone
+.include ../cir/ibawave.spice
+
+vdd vdd 0 {vdd}
+ven enable 0 pwl(0 0 20n 0 21n {vdd})
+ren enable en 50
+xdut rfin rfout en vdd 0 ibawave
+
+* -30 dBm available from a 50 ohm source
+vsrc emf 0 dc 0 sin(0 20m 500meg)
+rsrc emf p1 50
+cin p1 rfin 100p
+cout rfout load 1n
+rload load 0 50
+
+.control
+save v(emf) v(load) v(en)
+tran 20p 1000n 0 20p
+wrdata wake.txt v(emf) v(load) v(en)
+.endc
+.end

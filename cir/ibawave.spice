@@ -1,0 +1,24 @@
+.include lna_ref.spice
+.include lna_bias.spice
+.include lna_core.spice
+.include lna_buffer.spice
+
+.subckt ibawave rfin rfout en vdd vss
+xref vdd vss pd iref lna_ref
+xbias vdd vss en iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 lna_bias
+xcore vdd vss rfin y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb lna_core
+xbuffer vdd vss y rfout vbnb lna_buffer
+
+* wire estimates between blocks
+cwpd pd vss 15f
+cwpre pre vss 10f
+cwpreb preb vss 5f
+cwvbp1 vbp1 vss 10f
+cwvbp2 vbp2 vss 10f
+cwvbp3 vbp3 vss 10f
+cwvbnl vbnl vss 10f
+cwvbnb vbnb vss 10f
+cwvret1 vret1 vss 10f
+cwvret2 vret2 vss 10f
+cwy y vss 5f
+.ends ibawave

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before circuit work, and again when a second reading of the plan raised three
+further cases. Each row gives the failing case, its severity, the fix taken into the design (or the
+reason for none) and the bench or run that covers it. Rows R1 to R11 are from the first review;
+rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Noise at y and on the bias lines was missing from the budget. A current at y refers to the
+       input through only A0/RF, and an unbypassed vbp2 adds about 1.6 to the noise factor.
+     - serious
+     - Node-by-node noise budget. Every PMOS gate line carries 8 pF of MIM bypass inside the core,
+       which with its master's 1/gm puts the line corner near 25 MHz. MP1's gate is fed through
+       rg1 and cc1, a 7 MHz high-pass.
+     - noise bench at every corner (rows nf_band, nf_typ); per-device contributions at 200 and
+       900 MHz by ``make review``
+   * - R2
+     - Both coupling capacitors slew on wake, so a budget of RC settling missed 250 ns.
+     - serious
+     - Defined sleep state: y held at vss by pd, out held near its level by the buffer's divider.
+       During pre, M1 is diode-connected through a wide switch, so MP1 charges the 100 pF, and y is
+       held low so that out is only ever driven up.
+     - wake bench from the en-low state (row wake); the start from in and y high by ``make review``
+   * - R3
+     - After en fell, y stayed high and the follower kept charging the 1 nF, so the off current
+       depended on when it was read.
+     - serious
+     - y is pulled to vss as soon as pd rises.
+     - supply bench, off current at 1, 10 and 100 us (row idd_off on the last)
+   * - R4
+     - With poles at 1.3 and 2.5 GHz the in-to-y phase reached 63 degrees at 900 MHz and S11 was
+       -7.4 dB.
+     - serious
+     - Poles placed by sizing (n1 and n2 loads of 200 ohm, stage 3 of eight units). A 1 pF
+       capacitor at the input cancels the remaining inductive part of the input admittance across
+       the band.
+     - sparam at every corner (row s11_band, with S11 and Re(Zin) at 900 MHz printed); gain
+       and lag from in to y at 900 MHz by ``make review`` (the lag is 49 degrees at tt, over the
+       40 degree budget, and S11 meets its limit through the input capacitor instead)
+   * - R5
+     - With some passive sources the loop oscillates, so K falls below 1.
+     - serious
+     - The input capacitor returns through about 100 ohm, which loads the input above 2 GHz where the
+       loop still has gain. Without it K fell to 0.05 near 4 GHz (D1).
+     - sparam k_min and delta_max at every corner (rows stab_k, stab_delta)
+   * - R6
+     - Body effect left the follower at -5.6 to -6.7 dB and S21 marginal at ss.
+     - serious
+     - Follower body tied to out in an isolated p-well with its well diodes modelled; the core's gain
+       is well above the budget, so S21 keeps margin.
+     - buffer block bench at three corners; sparam at ss (rows s21_band, s21_mid)
+   * - R7
+     - A resistor level-shift sink cuts M3 off at ss.
+     - serious
+     - MLS is a degenerated copy of a master fed from the reference, and MP3 carries M3's current plus
+       two unit currents, so M3's current is a plain copy.
+     - operating point printed by ``make review``
+   * - R8
+     - MP2 and MP3 shared an unbypassed vbp2, a positive loop from y through n2.
+     - serious
+     - Separate lines vbp1, vbp2 and vbp3, each bypassed in the core.
+     - sparam and noise at every corner
+   * - R9
+     - The DC loop gain is 35 to 60 dB, not below 1.
+     - minor
+     - Statement corrected; the loop's settling is seen in the wake and upset benches.
+     - upset bench (own row upset_gain)
+   * - R10
+     - Constant gm tracks only between like devices, and MP1's gm does not track 1/RB.
+     - minor
+     - Every gain NMOS is a unit of the reference NMOS; MP1 is budgeted in the spread.
+     - spread goal s21_spread_db
+   * - R11
+     - The worst-corner S21 line did not add up.
+     - minor
+     - Budgets recomputed.
+     - none needed
+   * - Q1
+     - With one vret for both R1 and R2, a step at the input that lifts in to about 0.8 V leaves M1
+       pulling vret down through R1, so n2 stays too low for M3 and the core holds in and y high
+       with no gain.
+     - serious
+     - R2 returns to its own replica vret2. A first-cut run with one vret, started from in at 1.35 V,
+       stayed latched; with two replicas it returned to its operating point.
+     - upset bench, a 0.6 V step at the source (own row upset_gain)
+   * - Q2
+     - A pre pulse made as en and not delayed en is lost after a short sleep, and wake then
+       exceeds 250 ns.
+     - serious
+     - The timer capacitor is emptied by a strong NMOS as soon as en falls, so every rise gets a
+       whole pulse.
+     - rewake bench, 90 ns of sleep (own row rewake)
+   * - Q3
+     - A signed model error passes the agreement row however low the model reads.
+     - minor
+     - s21_error_db will be the magnitude of the difference, tested with the model above and below
+       the transistors. The model is not built yet.
+     - pending (model bench)
+   * - D1
+     - K fell to 0.05 between 2.3 and 5.5 GHz, where S11 came close to 0 dB.
+     - serious
+     - Series 100 ohm with the input capacitor.
+     - rows stab_k, stab_delta
+   * - D2
+     - NMOS flicker noise of the kit's model is still about equal to the thermal noise at 500 MHz
+       for L = 0.15 um, so M1 alone took a noise factor near 1 at 200 MHz.
+     - serious
+     - Stage 1 raised to 66 units (5.9 mA) with MP1 as a second transconductor, stage 1 gain near 7,
+       MLS degenerated by a whole unit.
+     - noise bench (row nf_band)
+   * - D3
+     - At -30 dBm the output tone needs nearly 3.6 mA of follower swing into 50 ohm, so the buffer
+       compresses and the wake settling follows the slow DC of the 1 nF.
+     - serious
+     - Follower and sink widened from 30 to 40 fingers, which brought wake at tt from 323 to
+       172 ns. Wake at ss stays open; see the pending list and the wake attempts record.
+     - wake bench (rows wake, tone_gain)

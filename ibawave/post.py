@@ -1,0 +1,56 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from ibawave import noise, sparam, tone
+
+FILES = {"sparam": "sparam.s2p", "noise": "noise.txt", "wake": "wake.txt",
+         "rewake": "wake.txt", "upset": "upset.txt"}
+RENAMED = {
+    "rewake": {"wake_ns": "rewake_ns", "tone_gain_db": "rewake_gain_db"},
+    "upset": {"wake_ns": "upset_recover_ns", "tone_gain_db": "upset_gain_db"},
+}
+TONE_FREQUENCY = 500e6
+
+
+def measure(bench, path):
+    if bench == "sparam":
+        return sparam.figures(sparam.read(path))
+    if bench == "noise":
+        return noise.figures(*noise.read(path))
+    figures = tone.figures(*tone.read(path), TONE_FREQUENCY)
+    names = RENAMED.get(bench, {})
+    return {names.get(name, name): value for name, value in figures.items()}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in FILES:
+        print(f"usage: python -m ibawave.post {{{','.join(FILES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ibawave.post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    bench = arguments[0]
+    path = Path(folder) / FILES[bench]
+    try:
+        if not path.is_file():
+            raise ValueError("file is missing")
+        figures = measure(bench, path)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not finite ({value})")
+    except (OSError, ValueError) as error:
+        print(f"ibawave.post: {path}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
