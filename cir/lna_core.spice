@@ -71,6 +71,8 @@ xmpd2 y pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4
 xmpre1 in pre n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1
 * diode-connects m1 during pre, so mp1 charges the input capacitor in about 20 ns;
 * it passes all of mp1's current while in is still low, so it is made wide
+xmpre1p in preb n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=32 ad=9.28 as=9.86 pd=73.3 ps=77.9
+* the pmos half carries the charge at ss, where in and n1 sit too high for the nmos alone
 xmpre2 g1 pre vbp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmpre3 g1 preb vbp1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * a transmission gate shorts rg1 during pre, because g1 starts at vdd where an nmos alone is off

@@ -122,6 +122,6 @@ rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circ
      - At -30 dBm the output tone needs nearly 3.6 mA of follower swing into 50 ohm, so the buffer
        compresses and the wake settling follows the slow DC of the 1 nF.
      - serious
-     - Follower and sink widened from 30 to 40 fingers, which brought wake at tt from 323 to
-       172 ns. Wake at ss stays open; see the pending list and the wake attempts record.
+     - Follower and sink widened from 30 to 40 fingers. Wake at ss stays open at 270 ns; see
+       the pending list and the wake attempts record.
      - wake bench (rows wake, tone_gain)

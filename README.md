@@ -16,19 +16,19 @@ All figures below are from the schematic, with every block as transistors, in th
 
 | Figure | Limit | tt | Worst corner |
 |---|---|---|---|
-| S21, 100 to 900 MHz | at least 12 dB | 25.8 dB | 24.2 dB (ss) |
-| S21 spread at 500 MHz | at most 3 dB | | 1.47 dB |
-| S11, 100 to 900 MHz | at most -9 dB | -16.0 dB | -11.1 dB (ss) |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 2.79 | 2.79 (tt) |
+| S21, 100 to 900 MHz | at least 12 dB | 25.9 dB | 24.3 dB (ss) |
+| S21 spread at 500 MHz | at most 3 dB | | 1.46 dB |
+| S11, 100 to 900 MHz | at most -9 dB | -15.7 dB | -10.9 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 2.74 | 2.74 (tt) |
 | abs(Delta), 10 MHz to 10 GHz | below 1 | 0.26 | 0.35 (ss) |
 | Noise figure, 200 to 900 MHz | at most 5 dB | 4.28 dB | 4.39 dB (ff) |
-| Gain of a -30 dBm tone at 500 MHz, transient | at least 12 dB | 22.3 dB | 18.3 dB (ss) |
-| Wake-up to within 0.5 dB | at most 250 ns | 172 ns | 625 ns (ss), not met |
+| Gain of a -30 dBm tone at 500 MHz, transient | at least 12 dB | 22.3 dB | 18.4 dB (ss) |
+| Wake-up to within 0.5 dB | at most 250 ns | 212 ns | 270 ns (ss), not met |
 | Active supply current | at most 12 mA | 10.0 mA | |
 | Power-down supply current, ff and 85 C | at most 5 uA | | 0.97 uA |
 | Reference start from zero current | at most 250 ns | 13 ns | 19 ns (ss) |
 
-The noise figure stretch of 4 dB at tt is missed (4.28 dB), and the behavioural model, with its IIP3 and its agreement row, is not built yet. Everything that is not met or not built stands in signoff/pending.
+S21 under 16 mismatch samples at tt stays between 24.0 and 27.3 dB. The noise figure stretch of 4 dB at tt is missed (4.28 dB), and the behavioural model, with its IIP3 and its agreement row, is not built yet. Everything that is not met or not built stands in signoff/pending.
 
 ## Pins
 

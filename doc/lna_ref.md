@@ -89,6 +89,6 @@ With K = 4 and RB of 1.5 units, the 16 mismatch seeds gave a sigma of about 20 %
 
 ## Open points
 
-- The spread of I_u under mismatch (14.5 % sigma) is set by the single-unit xm1. In the whole amplifier the 16 seeds of the signoff run moved S21 from 100 to 900 MHz between 24.0 and 27.2 dB, well above its 12 dB limit.
+- The spread of I_u under mismatch (14.5 % sigma) is set by the single-unit xm1. In the whole amplifier the 16 seeds of the signoff run moved S21 from 100 to 900 MHz between 24.0 and 27.3 dB, well above its 12 dB limit.
 - At the ss, -40 C, 1.62 V, low-resistor crossing xmc2 has no margin over saturation.
 - The block draws 0.33 mA at tt with its output, more than half of the 0.6 mA that the ibawave architecture (Budgets) allows for the reference, bias and keepers together.
