@@ -8,7 +8,8 @@ The wake row asks for the 500 MHz tone to be within 0.5 dB of its settled amplit
 | 2 | transmission gate across rg1, line filters removed, y held low during pre, wide NMOS switch from in to n1, follower and sink at 40 fingers | 172 ns | 625 ns | 137 ns |
 | 3 | attempt 2 with a switch from in to vret1 during pre and a shorter timer | 464 ns | 548 ns | 308 ns |
 | 4 | attempt 2 with a PMOS half, 64 um, on the switch from in to n1 | 212 ns | 270 ns | 146 ns |
+| 5 | attempt 4 with eight more unit currents in each PMOS master while pre is high | 431 ns | 536 ns | 290 ns |
 
-Attempt 1 failed because g1 started at vdd, where the NMOS switch does not conduct, so MP1 stayed off and in did not charge during pre. Attempt 3 was reverted. Attempt 4 is the present design; the sign-off run gives the same figures.
+Attempt 1 failed because g1 started at vdd, where the NMOS switch does not conduct, so MP1 stayed off and in did not charge during pre. Attempts 3 and 5 were reverted; in attempt 5 the boosted lines overshot and the stages left pre far from their operating point. Attempt 4 is the present design; the sign-off run gives the same figures.
 
 At ss the pre pulse ends about 190 ns after en, and in is still about 50 mV short of its level then, because the NMOS half of the switch barely conducts at mid-rail with 1.62 V and the PMOS half only partly. The loop then settles for about 80 ns more. Under the -30 dBm tone the buffer and stage 2 are close to compression, so the tone's amplitude follows the slow DC recovery of the 1 nF and reads high or low by more than 0.5 dB for longer than the small-signal settling alone would give. A timer that tracks the circuit's own speed, and more current in stage 2 and the buffer, are the next things to try.
