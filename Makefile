@@ -1,9 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise wake supply startup
+BENCHES := sparam noise wake rewake upset supply startup
 
-.PHONY: all venv typical test check review clean
+.PHONY: all venv typical test check review blocks clean
 
 all: typical
 
@@ -26,6 +26,9 @@ check: test
 
 review: venv
 	@for bench in op loop contributions wake_high; do signoff sim benches/review/review.toml $$bench --corner tt || exit 1; done
+
+blocks: venv
+	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done
 
 clean:
 	rm -rf build spec

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before circuit work, and again when a second reading of the plan raised three
-further cases. Each row gives the failing case, its severity, the fix taken into the design (or the
+The plan went through a design review before circuit work, and a second reading of the plan raised
+three further cases. Each row gives the failing case, its severity, the fix taken into the design (or the
 reason for none) and the bench or run that covers it. Rows R1 to R11 are from the first review;
 rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circuit was simulated.
 

@@ -61,6 +61,7 @@ The project needs ngspice, the SKY130 kit under PDK_ROOT, Python 3 with venv, an
 | `make` | makes the virtual environment (.venv) and runs every bench of the whole amplifier at tt |
 | `make check` | runs the measurement tests with pytest, then `signoff run` on every configuration in signoff/ |
 | `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, noise contributions, wake from a forced high state |
+| `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff |
 
 `make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 1.5 minutes on this 8-core machine.
 

@@ -71,7 +71,7 @@ The wake transient starts from the sleep operating point, with y at 0 V and no u
 
 ## Results
 
-Every figure below comes from one run of benches/block/lna_buffer.sp with forty fingers, made by hand with ngspice-45 outside CI, with a scratch model header for the condition named in the column. The header of each run is the kit's continuous models at the named process, with resistors and capacitors at the matching extreme (nominal at tt). The signoff command does not run this bench.
+Every figure below comes from one run of benches/block/lna_buffer.sp with forty fingers, run directly with ngspice-45 outside CI, with a scratch model header for the condition named in the column. The header of each run is the kit's continuous models at the named process, with resistors and capacitors at the matching extreme (nominal at tt). `make blocks` runs the same deck through `signoff sim` at tt, ss and ff, and gives the same figures.
 
 | Figure | Run tt, 1.8 V, 27 C | Run ss, 1.62 V, -40 C | Run ff, 1.98 V, 85 C |
 |---|---|---|---|

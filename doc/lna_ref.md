@@ -52,7 +52,7 @@ While pd is high, xmoffp and xmoffc hold pg and pc at vdd, and rz takes px with 
 
 ## Figures
 
-Every figure below is from the schematic. Each was made by benches/block/lna_ref.sp, run in ngspice with a corner header ahead of it (models, temperature and supply as named). The deck forces the zero-current state by initial conditions, drives pd from a CMOS inverter with 1 ns edges, and uses transient analysis only. ref_start_ns runs from the pd falling edge to the last exit of iref from a band of 1 % around its value at 250 to 300 ns. idd_on_ua is the supply current awake, output included. idd_off_na is the supply current from 580 to 680 ns after pd rises again.
+Every figure below is from the schematic. Each was made by benches/block/lna_ref.sp, run in ngspice with a corner header ahead of it (models, temperature and supply as named); `make blocks` runs the same deck at tt, ss and ff. The deck forces the zero-current state by initial conditions, drives pd from a CMOS inverter with 1 ns edges, and uses transient analysis only. ref_start_ns runs from the pd falling edge to the last exit of iref from a band of 1 % around its value at 250 to 300 ns. idd_on_ua is the supply current awake, output included. idd_off_na is the supply current from 580 to 680 ns after pd rises again.
 
 | Run | Corner | ref_start_ns | iref_ua | idd_on_ua | idd_off_na |
 |---|---|---|---|---|---|
