@@ -12,7 +12,6 @@ cin p1 rfin 100p
 cout rfout p2 1n
 vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
-
 .control
 sp dec 50 10meg 10g
 let Rbase = 50

@@ -11,7 +11,6 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 
-
 .control
 tran 1n 101u 0 20n
 meas tran ion avg i(vdd) from=0.8u to=1u

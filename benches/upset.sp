@@ -14,7 +14,6 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 
-
 .control
 save v(emf) v(load) v(step) v(rfin)
 tran 20p 1000n 0 20p

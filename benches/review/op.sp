@@ -11,7 +11,6 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 
-
 .control
 save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmls.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmls.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
 op
