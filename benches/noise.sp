@@ -4,7 +4,9 @@ ibawave noise figure from 200 to 900 MHz
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 * source with a noiseless 50 ohm, so inoise is the amplifier's own
 vsrc emf 0 dc 0 ac 1

@@ -4,7 +4,9 @@ ibawave s-parameters from 10 MHz to 10 GHz
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 * bench coupling and ports
 vport1 p1 0 dc 0 ac 1 portnum 1 z0 50

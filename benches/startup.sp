@@ -4,7 +4,9 @@ ibawave reference and bias start-up from the zero-current state
 vdd vdd 0 {vdd}
 ven enable 0 pwl(0 0 10n 0 11n {vdd})
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 rsrc p1 0 50
 cin p1 rfin 100p

@@ -4,7 +4,9 @@ ibawave recovery from a 0.6 V step at the input
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 * the step stands for an antenna switch; it lifts in well above its level
 vstep step 0 pwl(0 0 100n 0 101n 0.6)

@@ -4,7 +4,9 @@ ibawave wake-up from the en-low operating point under a 500 MHz tone
 vdd vdd 0 {vdd}
 ven enable 0 pwl(0 0 20n 0 21n {vdd})
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 * -30 dBm available from a 50 ohm source
 vsrc emf 0 dc 0 sin(0 20m 500meg)

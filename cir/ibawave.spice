@@ -3,7 +3,7 @@
 .include lna_core.spice
 .include lna_buffer.spice
 
-.subckt ibawave rfin rfout en vdd vss
+.subckt ibawave rfin rfout en low_gain vdd vss
 xref vdd vss pd iref lna_ref
 xbias vdd vss en iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 lna_bias
 xcore vdd vss rfin y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb lna_core

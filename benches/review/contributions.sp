@@ -4,7 +4,9 @@ ibawave noise contributions at 200 and 900 MHz
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 vsrc emf 0 dc 0 ac 1
 rsrc emf p1 50 noisy=0

@@ -4,7 +4,9 @@ ibawave wake-up with in and y forced high and out at 1.3 V at the edge
 vdd vdd 0 {vdd}
 ven enable 0 pwl(0 0 20n 0 21n {vdd})
 ren enable en 50
-xdut rfin rfout en vdd 0 ibawave
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
 
 vsrc emf 0 dc 0 sin(0 20m 500meg)
 rsrc emf p1 50
