@@ -6,7 +6,7 @@
 .subckt ibawave rfin rfout en low_gain vdd vss
 xref vdd vss pd iref lna_ref
 xbias vdd vss en iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 lna_bias
-xcore vdd vss rfin y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb lna_core
+xcore vdd vss rfin n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb lna_core
 xbuffer vdd vss y rfout vbnb lna_buffer
 
 * wire estimates between blocks

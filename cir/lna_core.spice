@@ -1,4 +1,4 @@
-.subckt lna_core vdd vss in y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb
+.subckt lna_core vdd vss in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb
 
 * stage 1
 xm1 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=156 nf=78 ad=22.6 as=23.2 pd=179 ps=183
