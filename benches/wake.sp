@@ -16,8 +16,12 @@ cout rfout load 1n
 rload load 0 50
 
 .control
-save v(emf) v(load) v(en)
+save v(emf) v(load) v(en) v(xdut.pre)
 tran 20p 1000n 0 20p
 wrdata wake.txt v(emf) v(load) v(en)
+meas tran en_rise when v(en)=0.8 rise=1
+meas tran pre_fall when v(xdut.pre)=0.8 fall=last
+let pre_ns = (pre_fall - en_rise) * 1e9
+echo "pre_ns = $&pre_ns"
 .endc
 .end

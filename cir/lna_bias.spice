@@ -1,114 +1,159 @@
-.subckt lna_bias vdd vss en iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2
+.subckt lna_bias vdd vss en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret0 vret1 vret2 vyp lg lgb
 
 * enable buffer
 xmen1n enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen1p enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmen2n awake enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmen2p awake enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmen3n pd awake vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmen3n pd awake vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ pd drives some 60 fF of switch gates
 xmen3p pd awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-* pd drives the core, reference and bias switches, some 60 fF of gates
 
 * pre pulse timer
-xmtc timer enb vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long channel, a few uA: about 90 ns at tt, 160 ns at ss, 60 ns at ff
-xmtr timer enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* empties the timer within a few ns of en falling, so that every wake gets a whole pulse
-xct timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* the timer current is a quarter of the unit current, four master-shaped pmos in series, so pre
+* tracks the reference across corners
+xmtc1 tc1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc2 tc2 vbp2m tc1 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc3 tc3 vbp2m tc2 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc4 timer vbp2m tc3 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtr timer enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer within a few ns of en falling, so every wake gets a whole pulse
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF sets pre near 80 ns at tt
 xmt1n timerb timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1p timerb timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2n done timerb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2p done timerb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pre is high while awake and the timer is not yet done
+
+* pre while awake and not done
 xmprn1 pre enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmprn2 pre done vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmprp1 prm enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xmprp2 pre done prm vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmpbn preb pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpbp preb pre vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpbn preb pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpbp preb pre vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* range select
+* lg is high only while awake, past pre and asked for, so every wake starts in the high range
+xmlg1 lgb low_gain lgm1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlg2 lgm1 preb lgm2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlg3 lgm2 awake vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlg4 lgb low_gain vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg5 lgb preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg6 lgb awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg7 lg lgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ lg and lgb each drive about 40 fF of switch gates
+xmlg8 lg lgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * reference input
-xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one unit at the reference density
+xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit at the reference density
 
-* pmos masters, four units at four unit currents each
+* pmos masters
+* four unit nmos copies of iref each draw four unit currents from a diode of four fingers. the
+* fingers copy the shape of the core devices on that line: 16 um for mp1, 4 um for mp2 and the
+* replicas, 2 um for mp3.
 xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xmn2 vbp2 iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xmn3 vbp3 iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xmp1m vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xmp2m vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xmp3m vbp3 vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-* 360 uA slews the core's 8 pF line bypass in about 25 ns on wake, and the line's corner
-* with that bypass, near 25 MHz, keeps the masters' noise out of the band
+xmn2 vbp2m iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+xmp1m vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+xmp2m vbp2m vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* vbp1 boost for pre
+* twelve more master units, switched in while pre is high, slew the 14 pF that mp1's gate, cc1 and
+* the bypass put on vbp1 at the same level that the master alone keeps afterwards
+xmb1s vb1s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=7.54 pd=55.74 ps=60.38
+xmb1p vbp1 vbp1 vb1s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=192 nf=12 ad=27.84 as=32.48 pd=196.8 ps=229.6
+xmb1w vbp1 pre vb1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmb1n vb1n iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+
+* line filters
+* about 21 kohm against the core's line bypass puts the corner near 1 MHz, which keeps the masters'
+* and the reference's noise off mp2 and mp3. the filters are shorted while pre is high, so the lines
+* settle on the masters' own 1/gm during wake.
+xfilter2 vbp2m vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=21
+xfilter3 vbp3m vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=21
+xmfs2n vbp2m pre vbp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmfs2p vbp2m preb vbp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmfs3n vbp3m pre vbp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmfs3p vbp3m preb vbp3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * level-shift master
-xmpl vbnl vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit over four load units carries one unit current; mls is four units over one load unit
+xmpl vbnl vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnl vbnl vbnl snl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrnla snl rnl vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrnlb rnl vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-* one unit of mls at twice its degeneration: mls carries two unit currents
+xrnla snl rnl1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrnlb rnl1 rnl2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrnlc rnl2 rnl3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrnld rnl3 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * buffer sink master
-xmpb vbnb vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb vbnb vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb vbnb vbnb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* vret replicas
-xmpr1 vret1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* return replicas
+* each is a two-unit diode at two unit currents, at the density of the stage that its port faces, so
+* the load or shunt returned to it carries no current. the returns must stay ac grounds down to
+* 100 mhz, so each has about 30 pf of nmos capacitor, 44 fingers of 20 um by 4 um.
+xmpr0 vret0 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xcr0 vss vret0 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
+xmpr1 vret1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmpr2 vret2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* diodes at the gain stages' density, so n1 and n2 sit where r1 and r2 carry no current
-xcr1a vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1b vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1c vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1d vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1e vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1f vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1g vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1h vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1i vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1j vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1k vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1l vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1m vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1n vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr1o vret1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* 30 pF: the return must stay an ac ground for r1 down to 100 mhz
-xcr2a vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2b vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2c vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2d vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2e vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2f vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2g vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2h vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2i vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2j vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2k vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2l vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2m vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2n vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcr2o vret2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
+xmpr2 vret2 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ m3's shape, since r2 faces m3's gate
+xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
+
+* replica boost for pre
+* while pre is high each return replica gets eight more units of current and eight more units of
+* diode, so it charges its capacitor in some 40 ns at the level that it keeps afterwards
+xmbs vboost preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmbp0 vret0 vbp2m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmbw0 vret0 pre bd0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmbn0 bd0 bd0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmbp1 vret1 vbp2m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmbw1 vret1 pre bd1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmbn1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmbp2 vret2 vbp2m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmbw2 vret2 pre bd2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmbn2 bd2 bd2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* y replica for pre
+* four unit currents through a copy of rf into a four-unit diode give in's level plus the level
+* shift, which is y's level. it runs only while pre is high.
+xmyps vypm preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmyp vyp vbp2m vypm vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xryp1 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xryp2 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xryp3 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xryp4 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xryp5 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xmnyp vydiode vydiode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+xcyp vss vyp vss vss sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=245 ps=286 $ 8 pf holds vyp while the core's mismatch current flows into it
 
 * power-down switches
 xmsl1 vbp1 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmsl2 vbp2 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmsl3 vbp3 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmsm2 vbp2m awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsm3 vbp3m awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn0 iref pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnl vbnl pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnb vbnb pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr0 vret0 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr1 vret1 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr2 vret2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cwenb enb vss 2f
-cwawake awake vss 4f
+cwawake awake vss 6f
 cwpd pd vss 10f
 cwtimer timer vss 2f
 cwpre pre vss 8f
 cwiref iref vss 5f
-cwpreb preb vss 3f
+cwpreb preb vss 5f
 cwnl vbnl vss 3f
 cwnb vbnb vss 3f
+cwlg lg vss 5f
+cwlgb lgb vss 5f
+cwm2 vbp2m vss 5f
+cwm3 vbp3m vss 5f
 .ends lna_bias

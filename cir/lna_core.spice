@@ -1,81 +1,62 @@
-.subckt lna_core vdd vss in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb
+.subckt lna_core vdd vss in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb
+
+* gain devices
+* an nmos unit is one 2 um finger at l 0.15 um carrying one unit current, the reference's own device,
+* so its gm tracks 1/rb. a pmos unit carries one unit current in the finger shape of its line's master.
 
 * stage 1
-xm1 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=156 nf=78 ad=22.6 as=23.2 pd=179 ps=183
-* 78 units at the reference density, 6 mA: the kit's flicker noise is still large at 200 MHz
-xmp1 n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=312 nf=78 ad=45.2 as=46.4 pd=335 ps=343
-* carries exactly m1's current and adds its own gm, with little flicker noise
-xcc1 in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* 2 pF against about 0.3 pF of mp1 gate keeps 87 % of its gm
-xrg1 g1 vbp1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-* about 10 kohm: a 7 MHz corner with cc1, and a 25 ns time constant so that g1 settles on wake
-xr1a n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xm1 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=148 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04 $ 74 units, 5.4 mA, set by the noise figure
+xmp1 n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=1184 nf=74 ad=171.68 as=176.32 pd=1205.46 ps=1238.04 $ 74 units of 16 um: at m1's current it gives more gm than m1 at about a third of m1's drain noise
+xcc1a in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 4 pF in two halves against about 1.5 pF of mp1 gate
+xcc1b in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xrg1 g1 vbp1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ about 11 kohm, a corner near 3 MHz with cc1
+xr1a n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r1, six load units in parallel, 167 ohm: a stage gain near 7 keeps n1 within m2's overdrive at -25 dBm
 xr1b n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1c n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1d n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1e n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-* five units in parallel, 200 ohm: stage gain near 7 with the n1 pole above 6 GHz
+xr1f n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 2
-xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=28 nf=14 ad=4.06 as=4.64 pd=32.1 ps=36.6
-* 14 units, 1.26 mA: its noise referred through stage 1 stays near a tenth of the source
-xmp2 n2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=56 nf=14 ad=8.12 as=9.28 pd=60.1 ps=68.6
-xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.2 mA: its noise referred through stage 1 stays near a tenth of the source's
+xmp2 n2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um
+xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, five units in parallel, 200 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2c n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2d n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2e n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-* returned to its own replica, so that a pull on vret1 by stage 1 can never hold m3 off
 
 * stage 3
-xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-* 8 units: low y resistance keeps the y pole near 2 GHz at ss
-xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.5
-* 10 units: 8 for m3 and 2 for the level-shift current
+xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten 2 um fingers at l 0.5 um: the low gm per current halves m3's noise at y, and its current carries the source current at -25 dBm
+xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 14 units of 2 um, ten for m3 and four for the level shift; the narrow finger lowers its gm and noise at y
 
 * feedback and level shift
-xrfa y rfm vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfb rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-* two units in series, 2 kohm, sets the input match with a loop gain near 40
-xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* 2 units at the master's density give 180 uA, so y sits 0.36 V above in
-xrls sls vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-* one unit: degeneration cuts the sink's noise and flicker at the input
-xcin in ind sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* 1 pF: the feedback's inductive input admittance cancels it across the band
-xrd ind vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-* about 100 ohm: loads the input above 2 GHz, where the loop still has gain, so that k stays above 1
+xrfa y rfm vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ rf, two units in parallel in series with three, 833 ohm: 50 ohm times one plus the loop gain of about 16
+xrfb y rfm vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfc rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfd rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfe rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units over one load unit copy the master's one unit over four, so y sits about 0.18 V above in
+xrls sls vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ degeneration keeps the sink's noise at the input small
+xcin in ind sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF takes up the inductive part of the input admittance at 900 MHz
+xrd ind vss vss sky130_fd_pr__res_high_po w=4.3 l=0.5 $ about 200 ohm loads the input above 2 GHz, where the loop still has gain, so that k stays above 1
 
 * gate line bypass
-xcbp1a vbp1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp1b vbp1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp1c vbp1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp1d vbp1 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* 8 pF, four times cc1, so that the input step on wake barely moves vbp1
-xcbp2a vbp2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp2b vbp2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp2c vbp2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp2d vbp2 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp3a vbp3 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp3b vbp3 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp3c vbp3 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcbp3d vbp3 vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-* 8 pF on every pmos line: with the master's 1/gm the corner is near 25 MHz
-xcbnl vbnl vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* every pmos line has 8 pF to vdd as a pmos capacitor of twelve 20 um by 4 um fingers, a quarter of
+* the area of mim, so the filters in lna_bias put the line corner near 1 MHz
+xcbp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+xcbp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+xcbp3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+xcbnl vbnl vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 
 * sleep and wake switches
-xmpd y pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* holds y at vss while asleep, so in follows to vss and the follower is off
-xmpd2 y pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* keeps y low through pre as well, so that out is only ever driven up by the follower
-xmpre1 in pre n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1
-* diode-connects m1 during pre, so mp1 charges the input capacitor in about 20 ns;
-* it passes all of mp1's current while in is still low, so it is made wide
-xmpre1p in preb n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=32 ad=9.28 as=9.86 pd=73.3 ps=77.9
-* the pmos half carries the charge at ss, where in and n1 sit too high for the nmos alone
-xmpre2 g1 pre vbp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-xmpre3 g1 preb vbp1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* a transmission gate shorts rg1 during pre, because g1 starts at vdd where an nmos alone is off
+xmpd y pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ holds y at vss while asleep, so in follows it and the follower is off
+xmhold y pre vyp vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ holds y at the replica level during pre, so rf carries only the level-shift current
+xmholdp y preb vyp vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmpre1 in pre n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.5 ps=32.1 $ diode-connects m1 during pre, so mp1 charges the input capacitor; wide, since it passes all of mp1's current while in is low
+xmpre1p in preb n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=32 ad=9.28 as=9.86 pd=73.3 ps=77.9 $ carries the charge at ss, where in and n1 sit too high for the nmos alone
+xmpre2 g1 pre vbp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ shorts rg1 during pre; wide, since mp1 stays weak until g1 reaches vbp1
+xmpre3 g1 preb vbp1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ g1 starts at vdd, where the nmos alone is off
 
 * wire estimates
 cwin in vss 10f

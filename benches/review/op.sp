@@ -17,8 +17,8 @@ rload load 0 50
 save all @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmls.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmls.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmls.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
 op
 let in_v = v(rfin)
-let n1_v = v(xdut.xcore.n1)
-let n2_v = v(xdut.xcore.n2)
+let n1_v = v(xdut.n1)
+let n2_v = v(xdut.n2)
 let y_v = v(xdut.y)
 let out_v = v(rfout)
 let i_m1_ma = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] * 1e3

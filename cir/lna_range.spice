@@ -1,0 +1,56 @@
+.subckt lna_range vdd vss in n1 n2 vret0 vret1 vret2 lg lgb
+
+* input shunt
+xrs0a in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0b in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0c in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0d in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0e in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0f in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0g in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0h in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0i in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0j in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0k in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0l in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0m in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0n in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0o in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0p in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xms0n s0 lg vret0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=320 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
+xms0p s0 lgb vret0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=640 nf=40 ad=92.8 as=97.44 pd=651.6 ps=684.18
+
+* stage 1 shunt
+xrs1a n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1b n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1c n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1d n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1e n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1f n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1g n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1h n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1i n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1j n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1k n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1l n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1m n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1n n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1o n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1p n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xms1n s1 lg vret1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
+xms1p s1 lgb vret1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18
+
+* stage 2 shunt
+xrs2a n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2b n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2c n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2d n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2e n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2f n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xms2n s2 lg vret2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
+xms2p s2 lgb vret2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+
+* wire estimates
+cws0 s0 vss 10f
+cws1 s1 vss 10f
+.ends lna_range
