@@ -36,13 +36,14 @@ def read_wrdata(path, count):
 
     if not np.all(np.isfinite(table)):
         raise ValueError("file holds a non-finite number")
+    # the submodule ibawave.range hides the builtin range in this file once it is imported
     scale = table[:, 0]
-    for column in range(2, 2 * count, 2):
-        if not np.array_equal(table[:, column], scale):
-            raise ValueError(f"scale column {column + 1} differs from column 1")
+    for column, values in enumerate(table.T[2::2], start=1):
+        if not np.array_equal(values, scale):
+            raise ValueError(f"scale column {2 * column + 1} differs from column 1")
     if len(scale) < 2 or np.any(np.diff(scale) <= 0):
         raise ValueError("scale is not strictly increasing")
-    return scale, [table[:, column] for column in range(1, 2 * count, 2)]
+    return scale, list(table.T[1::2])
 
 
 def check_span(frequency, band):
@@ -70,3 +71,11 @@ def in_band(frequency, values, band):
 def at_frequency(frequency, values, at):
     check_span(frequency, (at, at))
     return interpolate(frequency, values, at)
+
+
+def from_file(path, measure, *arguments):
+    """measure(path, *arguments), with the file's name on any error it raises."""
+    try:
+        return measure(path, *arguments)
+    except ValueError as error:
+        raise ValueError(f"{Path(path).name}: {error}") from None

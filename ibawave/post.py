@@ -3,10 +3,13 @@ import os
 import sys
 from pathlib import Path
 
-from ibawave import noise, sparam, tone
+from ibawave import compression, noise, sparam, tone
+from ibawave import range as gain_range
 
-FILES = {"sparam": "sparam.s2p", "noise": "noise.txt", "wake": "wake.txt",
-         "rewake": "wake.txt", "upset": "upset.txt"}
+FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"], "wake": ["wake.txt"],
+         "rewake": ["wake.txt"], "upset": ["upset.txt"],
+         "compression": ["compression_high.txt", "compression_low.txt"],
+         "range": ["range_high.s2p", "range_low.s2p", "range_noise.txt", "range.txt"]}
 RENAMED = {
     "rewake": {"wake_ns": "rewake_ns", "tone_gain_db": "rewake_gain_db"},
     "upset": {"wake_ns": "upset_recover_ns", "tone_gain_db": "upset_gain_db"},
@@ -14,7 +17,12 @@ RENAMED = {
 TONE_FREQUENCY = 500e6
 
 
-def measure(bench, path):
+def measure(bench, paths):
+    if bench == "compression":
+        return compression.figures(*paths, TONE_FREQUENCY)
+    if bench == "range":
+        return gain_range.figures(*paths, TONE_FREQUENCY)
+    path = paths[0]
     if bench == "sparam":
         return sparam.figures(sparam.read(path))
     if bench == "noise":
@@ -35,16 +43,19 @@ def main(arguments=None):
         return 1
 
     bench = arguments[0]
-    path = Path(folder) / FILES[bench]
+    paths = [Path(folder) / name for name in FILES[bench]]
+    # a bench with several files names the file in its message
+    where = paths[0] if len(paths) == 1 else Path(folder)
     try:
-        if not path.is_file():
-            raise ValueError("file is missing")
-        figures = measure(bench, path)
+        for path in paths:
+            if not path.is_file():
+                raise ValueError(f"{path.name} is missing")
+        figures = measure(bench, paths)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise ValueError(f"{name} is not finite ({value})")
     except (OSError, ValueError) as error:
-        print(f"ibawave.post: {path}: {error}", file=sys.stderr)
+        print(f"ibawave.post: {where}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

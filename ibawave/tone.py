@@ -63,11 +63,11 @@ def envelope(grid, values, frequency):
     return time[window // 2:-(window // 2)], 2 * np.hypot(in_phase, quadrature)
 
 
-def edge_time(time, en):
-    """Time of the first rising 50 % crossing of the enable."""
+def edge_time(time, en, name="enable"):
+    """Time of the first rising 50 % crossing of the enable, or of another pin named by name."""
     low, high = en[0], en[-1]
     if high - low < MIN_ENABLE_SWING:
-        raise ValueError(f"enable does not rise, it goes from {low:.3g} V to {high:.3g} V")
+        raise ValueError(f"{name} does not rise, it goes from {low:.3g} V to {high:.3g} V")
     level = (low + high) / 2
 
     first = int(np.argmax(en >= level))
@@ -76,21 +76,26 @@ def edge_time(time, en):
     return time[before] + fraction * (time[after] - time[before])
 
 
-def settle(time, amplitude, edge):
+def drift_db(amplitude):
+    """Change of the mean amplitude from the first half of a stretch to the second."""
+    early, late = np.array_split(amplitude, 2)
+    return 20 * np.log10(np.mean(late) / np.mean(early))
+
+
+def settle(time, amplitude, edge, name="enable"):
     """Settled amplitude and the settling time after the edge."""
     if time[0] > edge:
-        raise ValueError("record starts too close to the enable edge for the window")
+        raise ValueError(f"record starts too close to the {name} edge for the window")
     stretch = time >= time[-1] - SETTLED_STRETCH
     if time[-1] - SETTLED_STRETCH <= edge:
-        raise ValueError("record ends too soon after the enable edge")
+        raise ValueError(f"record ends too soon after the {name} edge")
     settled = np.mean(amplitude[stretch])
     if settled <= 0:
         raise ValueError("no tone in the settled stretch")
 
     # a slow tail can stay inside the band over the whole stretch, so also
     # compare the two halves of the stretch
-    early, late = np.array_split(amplitude[stretch], 2)
-    drift = 20 * np.log10(np.mean(late) / np.mean(early))
+    drift = drift_db(amplitude[stretch])
     if abs(drift) > DRIFT_DB:
         raise ValueError(f"tone never settles, it drifts {drift:.2f} dB across the last "
                          f"{SETTLED_STRETCH * 1e9:.0f} ns")
@@ -100,7 +105,7 @@ def settle(time, amplitude, edge):
     outside = error > SETTLE_DB
     first = int(np.argmax(time >= edge))
     if not outside[first]:
-        raise ValueError("tone is already within the settling band at the enable edge")
+        raise ValueError(f"tone is already within the settling band at the {name} edge")
 
     last = int(np.flatnonzero(outside)[-1])
     if stretch[last]:

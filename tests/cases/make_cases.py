@@ -10,6 +10,8 @@ S21_DB = 15.0
 S12_DB = -30.0
 S11 = 0.05
 S22 = 0.1
+LOW_S21_DB = 3.0
+LOW_S11 = 0.2
 POLE = 1e9
 SOURCE_NOISE = np.sqrt(4 * BOLTZMANN * 290 * 50)
 
@@ -60,6 +62,9 @@ def case_files():
     files["known_gain_swapped.s2p"] = touchstone_text(
         frequency, flat(S22, count), s12, s21, flat(S11, count),
         "flat two-port with its ports swapped")
+    files["known_gain_low.s2p"] = touchstone_text(
+        frequency, flat(LOW_S11, count), flat(-10 ** (LOW_S21_DB / 20), count), s12,
+        flat(S22, count), "flat two-port, S21 3 dB, S12 -30 dB, as a low range")
 
     # damaged copies
     lines = known.splitlines(keepends=True)

@@ -78,5 +78,9 @@ Single benches run while designing with `signoff sim signoff/ibawave.toml BENCH 
 | upset | benches/upset.sp | the tone's gain after a 0.6 V step at the source lifts in |
 | supply | benches/supply.sp | idd_on_ma, and the off current 1, 10 and 100 us after en falls |
 | startup | benches/startup.sp | ref_start_ns from a zero-current state, with iref_ua beside it |
+| compression | benches/compression.sp | ip1db_dbm and ip1db_low_dbm, the input P1dB of a 500 MHz tone stepped upward from -50 dBm in the high and the low range, with the small-signal gain of each |
+| range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
+
+No row judges the compression and range benches yet. Until the low range is built, low_gain changes nothing, so the compression bench prints the high range's figures for both ranges, and the range bench's post fails with the message that S21 does not step between the ranges.
 
 The Python package ibawave reads what the decks write (Touchstone through scikit-rf, noise spectra, transient records) and prints the figures. Its tests are in tests/, with the inputs that the project writes in tests/cases/.
