@@ -1,0 +1,75 @@
+import csv
+import sys
+from pathlib import Path
+
+from ibawave.worst import worst
+
+ROWS = [
+    ("s21_band", "S21, 100 to 900 MHz, high range", "min", "dB"),
+    ("s11_band", "S11, 100 to 900 MHz, high range", "max", "dB"),
+    ("stab_k", "Rollett K, 10 MHz to 10 GHz", "min", ""),
+    ("stab_delta", "abs(Delta), 10 MHz to 10 GHz", "max", ""),
+    ("nf_band", "Noise figure, 200 to 900 MHz", "max", "dB"),
+    ("tone_gain", "Gain of a -30 dBm tone at 500 MHz, transient", "min", "dB"),
+    ("wake", "Wake-up to within 0.5 dB", "max", "ns"),
+    ("rewake", "Wake-up after a 90 ns sleep", "max", "ns"),
+    ("upset_gain", "Tone gain after a 0.6 V step at the input", "min", "dB"),
+    ("p1db", "Input P1dB at 500 MHz, high range", "min", "dBm"),
+    ("p1db_low", "Input P1dB at 500 MHz, low range", "min", "dBm"),
+    ("range_step", "S21 step between the ranges at 500 MHz", "min", "dB"),
+    ("range_s11", "S11, 100 to 900 MHz, low range", "max", "dB"),
+    ("range_switch", "Tone settled after a low_gain edge", "max", "ns"),
+    ("idd_active", "Active supply current, high range", "max", "mA"),
+    ("idd_low", "Active supply current, low range", "max", "mA"),
+    ("idd_off", "Power-down supply current, ff and 85 C", "max", "uA"),
+    ("ref_start", "Reference start from zero current", "max", "ns"),
+]
+CORNERS = ("tt", "ss", "ff")
+
+
+def read(path):
+    """Corner values of each row from a sign-off run's spec/values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: no row, where and value columns")
+        for record in reader:
+            if record["where"] not in CORNERS or record["value"] == "":
+                continue
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ValueError(f"{path}: row {record['row']} has the value {record['value']!r}") from None
+            values.setdefault(record["row"], {})[record["where"]] = value
+    return values
+
+
+def table(values):
+    lines = ["| Figure | tt | Worst corner |", "|---|---|---|"]
+    for row, label, sense, unit in ROWS:
+        corners = values.get(row)
+        if not corners:
+            lines.append(f"| {label} | not measured | |")
+            continue
+        typical = f"{corners['tt']:.3g} {unit}".strip() if "tt" in corners else ""
+        corner, value = worst(corners, sense)
+        lines.append(f"| {label} | {typical} | {value:.3g} {unit} ({corner}) |".replace("  ", " "))
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python -m ibawave.results RUN/spec/values.csv", file=sys.stderr)
+        return 2
+    try:
+        print(table(read(Path(arguments[0]))))
+    except (OSError, ValueError) as error:
+        print(f"ibawave.results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -37,3 +37,25 @@ With S21 near 26 dB, the -30 dBm tone needs nearly 3.6 mA of swing into 50 ohm, 
 ## Operating point by the transient fallback
 
 Some benches reached their operating point only by ngspice's transient fallback. The noise and rewake benches and two review benches now carry a .nodeset of the awake levels at tt; the others converge without it, and the sign-off run reports no fallback.
+
+# Second revision
+
+## Noise at a loop gain near 16
+
+The first retargeted core (RF of 750 ohm, stage gains near 4.4, 1.2 and 2.8) had a noise figure of 7.3 dB at tt. At the lower loop gain the y node refers to the input through about 20 mS instead of 28 mS, and M3, MP3 and the noise of the reference and mirrors on vbp3 took F - 1 near 2. Stage 3 now uses an L = 0.5 um M3 and a narrow-finger MP3 for less gm at the same current, vbp2 and vbp3 have 21 kohm filters that are shorted during pre, stage 1 runs 5.4 mA with 16 um fingers on MP1, and the stage gains are near 7, 1.7 and 1.9. The input damping resistor was made smaller in value and its capacitor 0.7 pF, because at 900 MHz the old 100 ohm gave 0.12 of F - 1 at ff.
+
+## A PMOS master at L = 0.5 um
+
+A trial with MP3 and its master at L = 0.5 um put vbp3 near 0.38 V at tt, far below what a square-law estimate gives, and left MP3 with little margin. MP3 stays at L = 0.18 um.
+
+## Scratch runs without the sign-off command's compatibility mode
+
+ngspice runs made outside `signoff sim` solved a different operating point (vbp3 at 0.31 V) and rejected a 16 um PMOS finger with "could not find a valid modelname". The sign-off runs select ngspice's hsa compatibility mode. Scratch decks now carry a .spiceinit with `set ngbehavior=hsa`.
+
+## Mid-rail transmission gates at ss
+
+The low range's shunts return to replicas near 0.9 to 1.0 V. At ss, 1.62 V and -40 C the transmission gates barely conduct there, and the range step falls to 0.2 dB. The rows stay pending; doc/attempts/range.md records the attempts.
+
+## Slow return replicas and lines on wake
+
+With 30 pF on each return replica and two unit currents, vret1 and vret2 took some 250 ns to reach their level at ss. While pre is high each replica now gets eight more units of current and of diode, and vbp1's master twelve more units, so they charge at the level that they keep afterwards.

@@ -1,5 +1,7 @@
 # Review runs at the typical corner
 
+The figures below were made on the first circuit (loop gain near 38) and have not been rerun on the present revision.
+
 The design review asks for a set of figures that no sign-off row holds. They are printed by `make review`, which runs the benches in benches/review/ with `signoff sim benches/review/review.toml BENCH --corner tt` on the schematic. The figures below are from that command on the netlists of this revision. The off current at 1, 10 and 100 us after en falls is printed by the supply bench of the sign-off run, and K and abs(Delta) on a 50-point-per-decade grid by its sparam bench.
 
 ## Operating point (op)

@@ -13,3 +13,18 @@ The wake row asks for the 500 MHz tone to be within 0.5 dB of its settled amplit
 Attempt 1 failed because g1 started at vdd, where the NMOS switch does not conduct, so MP1 stayed off and in did not charge during pre. Attempts 3 and 5 were reverted; in attempt 5 the boosted lines overshot and the stages left pre far from their operating point. Attempt 4 is the present design; the sign-off run gives the same figures.
 
 At ss the pre pulse ends about 190 ns after en, and in is still about 50 mV short of its level then, because the NMOS half of the switch barely conducts at mid-rail with 1.62 V and the PMOS half only partly. The loop then settles for about 80 ns more. Under the -30 dBm tone the buffer and stage 2 are close to compression, so the tone's amplitude follows the slow DC recovery of the 1 nF and reads high or low by more than 0.5 dB for longer than the small-signal settling alone would give. A timer that tracks the circuit's own speed, and more current in stage 2 and the buffer, are the next things to try.
+
+## Second revision
+
+The core was retargeted to a loop gain near 16, and the bias gained line filters, an iref-fed timer, a y replica hold and boosted return replicas. Each attempt below was run with `signoff sim signoff/ibawave.toml wake --corner tt,ss,ff --samples 0` on the schematic of this revision, with the old buffer.
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 6 | retargeted core with 21 kohm line filters on vbp2 and vbp3, pre timer and y hold as before | 681 ns | no settled tone | not run |
+| 7 | filters shorted during pre, timer of four master-shaped PMOS in series into 1.4 pF, y held at vyp during pre | 197 ns | 369 ns | 88 ns |
+| 8 | return replicas boosted during pre, timer capacitor 0.6 pF | 321 ns | 436 ns | 159 ns |
+| 9 | vbp1 master boosted by twelve units during pre | 269 ns | 366 ns | 87 ns |
+| 10 | switch from g1 to vbp1 four times wider | 148 ns | 158 ns | 71 ns |
+| 11 | gate-line bypass as PMOS capacitors, low range added, timer 0.8 pF, y hold switch four times wider | 168 ns | 156 ns | 72 ns |
+
+In attempts 6 to 9 the input was still far below its level when pre ended. The line filters held vbp2 and vbp3 with a time constant of about 170 ns (attempt 6), and in attempt 9 g1 stayed some 0.15 V above vbp1 through the small switch, so MP1 carried a fraction of its current. With PMOS capacitors on the lines the pre pulse shortened, because a PMOS capacitor has almost no capacitance while its line sits at vdd, and with the narrow hold switch y rose to 1.2 V during pre at ss and drove out upward. Attempt 11 is the present design; its sign-off figures are in the README.
