@@ -42,15 +42,15 @@ xmlg7 lg lgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=
 xmlg8 lg lgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * reference input
-xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit at the reference density
+xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit at the reference density
 
 * pmos masters
 * four unit nmos copies of iref each draw four unit currents from a diode of four fingers. the
 * fingers copy the shape of the core devices on that line: 16 um for mp1, 4 um for mp2 and the
 * replicas, 2 um for mp3.
-xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xmn2 vbp2m iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
+xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmn2 vbp2m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xmp1m vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 xmp2m vbp2m vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
@@ -61,7 +61,7 @@ xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=4 ad=1.16 as=1.7
 xmb1s vb1s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=7.54 pd=55.74 ps=60.38
 xmb1p vbp1 vbp1 vb1s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=192 nf=12 ad=27.84 as=32.48 pd=196.8 ps=229.6
 xmb1w vbp1 pre vb1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmb1n vb1n iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xmb1n vb1n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 
 * line filters
 * about 21 kohm against the core's line bypass puts the corner near 1 MHz, which keeps the masters'
@@ -97,10 +97,10 @@ xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.1
 xcr0 vss vret0 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
 xmpr1 vret1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
+xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
 xmpr2 vret2 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ m3's shape, since r2 faces m3's gate
-xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
+xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
 
 * replica boost for pre
 * while pre is high each return replica gets eight more units of current and eight more units of
