@@ -18,8 +18,8 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4
 * zero-current state
 .ic v(vdd)={vdd} v(vdriver)={vdd} v(pd)={vdd} v(iref)=0 v(load)=0
 + v(xref.pg)={vdd} v(xref.pc)={vdd} v(xref.px)={vdd} v(xref.pb)={vdd} v(xref.pa)={vdd} v(xref.po)={vdd}
-+ v(xref.rz1)={vdd} v(xref.ng)=0 v(xref.nc)=0 v(xref.n1)=0 v(xref.nm)=0 v(xref.ns)=0 v(xref.rx1)=0
-+ v(xref.rx2)=0 v(xref.rb1)=0 v(xref.su)=0 v(xref.pdb)=0
++ v(xref.rz1)={vdd} v(xref.ng)=0 v(xref.nc)=0 v(xref.n1)=0 v(xref.nm)=0 v(xref.ns)=0
++ v(xref.rb1)=0 v(xref.rb2)=0 v(xref.su)=0 v(xref.pdb)=0
 
 .control
 tran 0.05n 1u uic
