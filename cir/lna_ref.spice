@@ -26,7 +26,7 @@ xrb7 rb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ load unit
 xrb8 rb2 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ load unit
 
 * nmos cascode bias, two load units in parallel
-xrx1 nc ng vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ 0.5 units at four unit currents, the drop of two units at one: it tracks the overdrive and keeps xm1, xm2 and xmc2 at least 40 mv over vdsat
+xrx1 nc ng vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ 0.5 units at four unit currents, the drop of two units at one: it tracks the overdrive and keeps xm1 and xm2 45 mv, xmc2 30 mv over vdsat at every corner and crossing
 xrx2 nc ng vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ load unit
 
 * pmos mirror and cascodes: 16 fingers of 4 um a unit current, so every device of a row runs at one density
@@ -40,10 +40,10 @@ xmpco iref pc po po sky130_fd_pr__pfet_01v8 l=0.25 w=64 nf=16 ad=9.28 as=10.44 p
 
 * pmos cascode bias
 xmpx px px vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ replica of xmpb at one unit current, so pc sits one rz drop below pg
-xrz1 px rz1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ 1.5 units leave the mirror about 55 mv over vdsat at ss
+xrz1 px rz1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ 1.5 units leave the mirror about 60 mv over vdsat at ss
 xrz2 rz1 pc vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ load unit
 xrz3 rz1 pc vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ load unit
-xmsx pc ng vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit finger, about one unit current
+xmsx pc ng vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit finger: about 1.25 unit currents, at a higher vds than xm1
 
 * power-down
 xminvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives three switch gates
