@@ -31,8 +31,8 @@ def device_shares(values):
         parts = name.split(".")
         if parts[0] == "onoise" and parts[1] == "m" and parts[-1].startswith("msky130"):
             device = "_".join(parts[2:-1])
-        elif parts[0] == "onoise" and parts[1] == "r" and parts[-1] == "rbody":
-            device = "_".join(parts[2:-1])
+        elif parts[0] == "onoise_r" and parts[-1] in ("rbody", "rhead"):
+            device = "_".join(parts[1:-1])
         else:
             continue
         shares[device] = shares.get(device, 0.0) + density ** 2 / total * excess
