@@ -7,7 +7,7 @@
 xref vdd vss pd iref lna_ref
 xbias vdd vss en iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 lna_bias
 xcore vdd vss rfin n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 pd pre preb lna_core
-xbuffer vdd vss y rfout vbnb lna_buffer
+xbuffer vdd vss y n2 rfout vbnb lna_buffer
 
 * wire estimates between blocks
 cwpd pd vss 15f
