@@ -48,12 +48,12 @@ xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd
 * four unit nmos copies of iref each draw four unit currents from a diode of four fingers. the
 * fingers copy the shape of the core devices on that line: 16 um for mp1, 4 um for mp2 and the
 * replicas, 2 um for mp3.
-xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmn2 vbp2m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmp1m vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xmp2m vbp2m vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn2 vbp2m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmp1m vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmp2m vbp2m vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * vbp1 boost for pre
 * twelve more master units, switched in while pre is high, slew the 14 pF that mp1's gate, cc1 and
@@ -76,7 +76,7 @@ xmfs3p vbp3m preb vbp3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.
 
 * level-shift master
 * one unit over four load units carries one unit current; mls is four units over one load unit
-xmpl vbnl vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpl vbnl vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnl vbnl vbnl snl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnla snl rnl1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrnlb rnl1 rnl2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -84,7 +84,7 @@ xrnlc rnl2 rnl3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrnld rnl3 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * buffer sink master
-xmpb vbnb vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb vbnb vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnb vbnb vbnb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -92,14 +92,14 @@ xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * each is a two-unit diode at two unit currents, at the density of the stage that its port faces, so
 * the load or shunt returned to it carries no current. the returns must stay ac grounds down to
 * 100 mhz, so each has about 30 pf of nmos capacitor, 44 fingers of 20 um by 4 um.
-xmpr0 vret0 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmpr0 vret0 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr0 vss vret0 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
-xmpr1 vret1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmpr1 vret1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
-xmpr2 vret2 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ m3's shape, since r2 faces m3's gate
+xmpr2 vret2 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ m3's shape, since r2 faces m3's gate
 xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
 
 * replica boost for pre

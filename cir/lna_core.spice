@@ -20,24 +20,32 @@ xr1f n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 * stage 2
 xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.2 mA: its noise referred through stage 1 stays near a tenth of the source's
 xmp2 n2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um
-xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, five units in parallel, 200 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off
+xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2c n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2d n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2e n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr2f n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr2g n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 3
-xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten 2 um fingers at l 0.5 um: the low gm per current halves m3's noise at y, and its current carries the source current at -25 dBm
-xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ 14 units of 2 um, ten for m3 and four for the level shift; the narrow finger lowers its gm and noise at y
+xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ ten 2 um fingers at l 0.5 um: the low gm per current halves m3's noise at y, and its current carries the source current at -25 dBm
+xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 14 units of 2 um, ten for m3 and four for the level shift; the narrow finger lowers its gm and noise at y
 
 * feedback and level shift
-xrfa y rfm vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ rf, two units in parallel in series with three, 833 ohm: 50 ohm times one plus the loop gain of about 16
-xrfb y rfm vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfc rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfd rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfe rfm in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four units over one load unit copy the master's one unit over four, so y sits about 0.18 V above in
-xrls sls vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ degeneration keeps the sink's noise at the input small
+xrfa1 y rfa vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfa2 rfa in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfb1 y rfb vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfb2 rfb in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfc1 y rfc vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfc2 rfc in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ four units over one load unit copy the master's one unit over four, so y sits about 0.18 V above in
+xrlsa1 sls rlsa vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrlsa2 rlsa vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrlsb1 sls rlsb vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrlsb2 rlsb vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrlsc1 sls rlsc vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrlsc2 rlsc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xcin in ind sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF takes up the inductive part of the input admittance at 900 MHz
 xrd ind vss vss sky130_fd_pr__res_high_po w=4.3 l=0.5 $ about 200 ohm loads the input above 2 GHz, where the loop still has gain, so that k stays above 1
 
