@@ -11,12 +11,12 @@ xmen3p pd awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 
 * pre pulse timer
 * the timer current is a quarter of the unit current, four master-shaped pmos in series, so pre
 * tracks the reference across corners
-xmtc1 tc1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtc2 tc2 vbp2m tc1 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtc3 tc3 vbp2m tc2 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtc4 timer vbp2m tc3 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc1 tc1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc2 tc2 vbp2 tc1 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc3 tc3 vbp2 tc2 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc4 timer vbp2 tc3 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtr timer enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer within a few ns of en falling, so every wake gets a whole pulse
-xct timer vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF sets pre near 80 ns at tt
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF sets pre near 90 ns at tt
 xmt1n timerb timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1p timerb timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2n done timerb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,28 +49,31 @@ xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd
 * fingers copy the shape of the core devices on that line: 16 um for mp1, 4 um for mp2 and the
 * replicas, 2 um for mp3.
 xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmn2 vbp2m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn2 vbp2 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmp1m vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmp2m vbp2m vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmp2m vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * vbp1 boost for pre
 * twelve more master units, switched in while pre is high, slew the 14 pF that mp1's gate, cc1 and
 * the bypass put on vbp1 at the same level that the master alone keeps afterwards
-xmb1s vb1s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=7.54 pd=55.74 ps=60.38
+xmb1s vb1s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.77
 xmb1p vbp1 vbp1 vb1s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=192 nf=12 ad=27.84 as=32.48 pd=196.8 ps=229.6
 xmb1w vbp1 pre vb1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xmb1n vb1n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+
+* vbp2 boost for pre
+xmb2s vb2s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=7.54 pd=55.74 ps=60.38
+xmb2p vbp2 vbp2 vb2s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmb2w vbp2 pre vb2n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmb2n vb2n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * line filters
 * about 21 kohm against the core's line bypass puts the corner near 1 MHz, which keeps the masters'
 * and the reference's noise off mp2 and mp3. the filters are shorted while pre is high, so the lines
 * settle on the masters' own 1/gm during wake.
-xfilter2 vbp2m vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=21
 xfilter3 vbp3m vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=21
-xmfs2n vbp2m pre vbp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmfs2p vbp2m preb vbp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmfs3n vbp3m pre vbp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmfs3p vbp3m preb vbp3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -92,35 +95,35 @@ xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * each is a two-unit diode at two unit currents, at the density of the stage that its port faces, so
 * the load or shunt returned to it carries no current. the returns must stay ac grounds down to
 * 100 mhz, so each has about 30 pf of nmos capacitor, 44 fingers of 20 um by 4 um.
-xmpr0 vret0 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr0 vret0 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr0 vss vret0 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
-xmpr1 vret1 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr1 vret1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
-xmpr2 vret2 vbp2m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr2 vret2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ m3's shape, since r2 faces m3's gate
 xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
 
 * replica boost for pre
 * while pre is high each return replica gets eight more units of current and eight more units of
 * diode, so it charges its capacitor in some 40 ns at the level that it keeps afterwards
-xmbs vboost preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmbp0 vret0 vbp2m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmbw0 vret0 pre bd0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmbn0 bd0 bd0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmbp1 vret1 vbp2m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmbw1 vret1 pre bd1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmbn1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xmbp2 vret2 vbp2m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmbw2 vret2 pre bd2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmbn2 bd2 bd2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmbs vboost preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.77
+xmbp0 vret0 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmbw0 bs0 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xmbn0 vret0 vret0 bs0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmbp1 vret1 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmbw1 bs1 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xmbn1 vret1 vret1 bs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xmbp2 vret2 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmbw2 bs2 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xmbn2 vret2 vret2 bs2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * y replica for pre
 * four unit currents through a copy of rf into a four-unit diode give in's level plus the level
 * shift, which is y's level. it runs only while pre is high.
 xmyps vypm preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmyp vyp vbp2m vypm vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xmyp vyp vbp2 vypm vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xryp1 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp2 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp3 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -133,7 +136,6 @@ xcyp vss vyp vss vss sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=
 xmsl1 vbp1 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmsl2 vbp2 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmsl3 vbp3 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmsm2 vbp2m awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsm3 vbp3m awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn0 iref pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnl vbnl pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,6 +156,5 @@ cwnl vbnl vss 3f
 cwnb vbnb vss 3f
 cwlg lg vss 5f
 cwlgb lgb vss 5f
-cwm2 vbp2m vss 5f
 cwm3 vbp3m vss 5f
 .ends lna_bias

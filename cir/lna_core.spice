@@ -10,16 +10,22 @@ xmp1 n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=1184 nf=74 ad=171.68 as=176.
 xcc1a in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 4 pF in two halves against about 1.5 pF of mp1 gate
 xcc1b in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xrg1 g1 vbp1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ about 11 kohm, a corner near 3 MHz with cc1
-xr1a n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r1, six load units in parallel, 167 ohm: a stage gain near 7 keeps n1 within m2's overdrive at -25 dBm
+xr1a n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1b n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1c n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1d n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1e n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1f n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1g n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1h n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1i n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1j n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1k n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1l n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 2
 xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.2 mA: its noise referred through stage 1 stays near a tenth of the source's
-xmp2 n2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um
+xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um
 xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2c n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -27,18 +33,20 @@ xr2d n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2e n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2f n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2g n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr2h n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr2i n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr2j n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+
+xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 
 * stage 3
 xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ ten 2 um fingers at l 0.5 um: the low gm per current halves m3's noise at y, and its current carries the source current at -25 dBm
 xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 14 units of 2 um, ten for m3 and four for the level shift; the narrow finger lowers its gm and noise at y
 
 * feedback and level shift
-xrfa1 y rfa vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfa2 rfa in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfb1 y rfb vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfb2 rfb in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfc1 y rfc vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xrfc2 rfc in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfa y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfb y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ four units over one load unit copy the master's one unit over four, so y sits about 0.18 V above in
 xrlsa1 sls rlsa vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrlsa2 rlsa vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -46,8 +54,6 @@ xrlsb1 sls rlsb vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrlsb2 rlsb vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrlsc1 sls rlsc vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrlsc2 rlsc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xcin in ind sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7 $ 0.7 pF takes up the inductive part of the input admittance at 900 MHz
-xrd ind vss vss sky130_fd_pr__res_high_po w=4.3 l=0.5 $ about 200 ohm loads the input above 2 GHz, where the loop still has gain, so that k stays above 1
 
 * gate line bypass
 * every pmos line has 8 pF to vdd as a pmos capacitor of twelve 20 um by 4 um fingers, a quarter of
@@ -66,10 +72,14 @@ xmpre1p in preb n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=32 ad=9.28 as=9.86
 xmpre2 g1 pre vbp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ shorts rg1 during pre; wide, since mp1 stays weak until g1 reaches vbp1
 xmpre3 g1 preb vbp1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ g1 starts at vdd, where the nmos alone is off
 
+xmpre4 g2 pre vbp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmpre5 g2 preb vbp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
 * wire estimates
 cwin in vss 10f
 cwn1 n1 vss 8f
 cwn2 n2 vss 5f
 cwy y vss 8f
+xcf y in sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 cwg1 g1 vss 3f
 .ends lna_core

@@ -17,8 +17,16 @@ xrs0m in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs0n in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs0o in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs0p in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xms0n s0 lg vret0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=320 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.18
-xms0p s0 lgb vret0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=640 nf=40 ad=92.8 as=97.44 pd=651.6 ps=684.18
+xrs0q in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0r in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0s in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0t in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0u in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0v in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0w in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs0x in s0 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xms0n s0 lg vret0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=480 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
+xms0p s0 lgb vret0 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=960 nf=40 ad=139.2 as=146.16 pd=971.6 ps=1020.18
 
 * stage 1 shunt
 xrs1a n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -37,8 +45,12 @@ xrs1m n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs1n n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs1o n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs1p n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xms1n s1 lg vret1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
-xms1p s1 lgb vret1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18
+xrs1q n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1r n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1s n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs1t n1 s1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xms1n s1 lg vret1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+xms1p s1 lgb vret1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=800 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
 
 * stage 2 shunt
 xrs2a n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -47,8 +59,14 @@ xrs2c n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs2d n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs2e n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrs2f n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xms2n s2 lg vret2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=40 ad=5.8 as=6.09 pd=51.6 ps=54.18
-xms2p s2 lgb vret2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+xrs2g n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2h n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2i n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2j n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2k n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrs2l n2 s2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xms2n s2 lg vret2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
+xms2p s2 lgb vret2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18
 
 * wire estimates
 cws0 s0 vss 10f
