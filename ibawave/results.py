@@ -27,7 +27,7 @@ ROWS = [
 CORNERS = ("tt", "ss", "ff")
 
 
-def read(path):
+def read(path, corners=CORNERS):
     """Corner values of each row from a sign-off run's spec/values.csv."""
     values = {}
     with open(path, newline="") as handle:
@@ -35,7 +35,7 @@ def read(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: no row, where and value columns")
         for record in reader:
-            if record["where"] not in CORNERS or record["value"] == "":
+            if record["where"] not in corners or record["value"] == "":
                 continue
             try:
                 value = float(record["value"])
@@ -58,13 +58,25 @@ def table(values):
     return "\n".join(lines)
 
 
+def columns(values, corners):
+    """One column for each named corner, for runs outside the sign-off corners."""
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row, label, _, unit in ROWS:
+        found = values.get(row, {})
+        cells = [f"{found[corner]:.3g} {unit}".strip() if corner in found else "not measured"
+                 for corner in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        print("usage: python -m ibawave.results RUN/spec/values.csv", file=sys.stderr)
+    if not arguments:
+        print("usage: python -m ibawave.results RUN/spec/values.csv [CORNER ...]", file=sys.stderr)
         return 2
+    path, corners = Path(arguments[0]), tuple(arguments[1:])
     try:
-        print(table(read(Path(arguments[0]))))
+        print(columns(read(path, corners), corners) if corners else table(read(path)))
     except (OSError, ValueError) as error:
         print(f"ibawave.results: {error}", file=sys.stderr)
         return 1
