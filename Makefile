@@ -1,9 +1,11 @@
 PYTHON ?= python3
 VENV := .venv
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise wake rewake upset supply startup
+BENCHES := sparam noise wake rewake upset supply startup compression range
+CROSSINGS := ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply
 
-.PHONY: all venv typical test check review blocks clean
+.PHONY: all venv typical test check review blocks results crossings clean
 
 all: typical
 
@@ -29,6 +31,15 @@ review: venv
 
 blocks: venv
 	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done
+
+results: venv
+	$(VENV)/bin/python -m ibawave.results --into README.md results build/signoff/ibawave/spec/values.csv
+	signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0 --out build/signoff/low_range
+	$(VENV)/bin/python -m ibawave.results --into README.md low_range build/signoff/low_range/spec/values.csv tt ff
+
+crossings: venv
+	signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md crossings build/signoff/crossings/spec/values.csv $(subst $(comma), ,$(CROSSINGS))
 
 clean:
 	rm -rf build spec

@@ -5,12 +5,12 @@
 * so its gm tracks 1/rb. a pmos unit carries one unit current in the finger shape of its line's master.
 
 * stage 1
-xm1 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=148 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04 $ 74 units, 5.4 mA, set by the noise figure
-xmp1 n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=1184 nf=74 ad=171.68 as=176.32 pd=1205.46 ps=1238.04 $ 74 units of 16 um: at m1's current it gives more gm than m1 at about a third of m1's drain noise
+xm1 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=148 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04 $ 74 units, 5.6 mA, set by the noise figure
+xmp1 n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=1184 nf=74 ad=171.68 as=176.32 pd=1205.46 ps=1238.04 $ 74 units of 16 um: at m1's current it gives more gm than m1 at about a third of its drain noise
 xcc1a in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 4 pF in two halves against about 1.5 pF of mp1 gate
 xcc1b in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xrg1 g1 vbp1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ about 11 kohm, a corner near 3 MHz with cc1
-xr1a n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xr1a n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r1, twelve load units in parallel, 84 ohm: a stage gain near 5 keeps n1 within the overdrive of stage 2 at -25 dBm
 xr1b n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1c n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1d n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -24,9 +24,11 @@ xr1k n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1l n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 2
-xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.2 mA: its noise referred through stage 1 stays near a tenth of the source's
-xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um
-xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.2 mA
+xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um, ac-coupled to n1 like mp1, so stage 2 is push-pull: it doubles the gm for the current and halves each device's share of the swing
+xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF against about 0.1 pF of mp2 gate
+xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ about 11 kohm, a corner near 13 MHz with cc2
+xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, ten units in parallel, 100 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2c n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2d n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -37,18 +39,16 @@ xr2h n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2i n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2j n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
-xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-
 * stage 3
-xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ ten 2 um fingers at l 0.5 um: the low gm per current halves m3's noise at y, and its current carries the source current at -25 dBm
-xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 14 units of 2 um, ten for m3 and four for the level shift; the narrow finger lowers its gm and noise at y
+xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ fourteen 2 um fingers at l 0.5 um: the low gm per current lowers the noise at y, and 0.95 mA carries the source current at -25 dBm
+xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units of 4 um, fourteen for m3 and six for the level shift
 
 * feedback and level shift
-xrfa y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xrfa y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ rf, two load units in parallel, 500 ohm, with a loop gain near 12 sets the input match
 xrfb y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ four units over one load unit copy the master's one unit over four, so y sits about 0.18 V above in
-xrlsa1 sls rlsa vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xcf y in sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF across rf gives the loop phase lead above the band, which keeps k above 3 at every corner and takes up the inductive input admittance at 900 MHz
+xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six units over two thirds of a load unit copy the master's one unit over four, so y sits about 0.18 V above in
+xrlsa1 sls rlsa vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ three pairs of units in parallel; the degeneration keeps the sink's noise at the input small
 xrlsa2 rlsa vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrlsb1 sls rlsb vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrlsb2 rlsb vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -57,7 +57,7 @@ xrlsc2 rlsc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * gate line bypass
 * every pmos line has 8 pF to vdd as a pmos capacitor of twelve 20 um by 4 um fingers, a quarter of
-* the area of mim, so the filters in lna_bias put the line corner near 1 MHz
+* the area of mim
 xcbp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 xcbp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 xcbp3 vdd vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
@@ -71,8 +71,7 @@ xmpre1 in pre n1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 p
 xmpre1p in preb n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=32 ad=9.28 as=9.86 pd=73.3 ps=77.9 $ carries the charge at ss, where in and n1 sit too high for the nmos alone
 xmpre2 g1 pre vbp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ shorts rg1 during pre; wide, since mp1 stays weak until g1 reaches vbp1
 xmpre3 g1 preb vbp1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ g1 starts at vdd, where the nmos alone is off
-
-xmpre4 g2 pre vbp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmpre4 g2 pre vbp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ shorts rg2 during pre, so g2 follows vbp2 while n1 moves
 xmpre5 g2 preb vbp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * wire estimates
@@ -80,6 +79,5 @@ cwin in vss 10f
 cwn1 n1 vss 8f
 cwn2 n2 vss 5f
 cwy y vss 8f
-xcf y in sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 cwg1 g1 vss 3f
 .ends lna_core

@@ -69,14 +69,32 @@ def columns(values, corners):
     return "\n".join(lines)
 
 
+def replace_block(text, name, block):
+    """Put block between the two marker lines of that name in a Markdown text."""
+    start, end = f"<!-- {name} -->", f"<!-- end {name} -->"
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise ValueError(f"markers for {name} are missing or out of order")
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    return f"{head}{start}\n{block}\n{end}{tail}"
+
+
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
+    target = None
+    if len(arguments) >= 3 and arguments[0] == "--into":
+        target, name, arguments = Path(arguments[1]), arguments[2], arguments[3:]
     if not arguments:
-        print("usage: python -m ibawave.results RUN/spec/values.csv [CORNER ...]", file=sys.stderr)
+        print("usage: python -m ibawave.results [--into FILE NAME] RUN/spec/values.csv [CORNER ...]",
+              file=sys.stderr)
         return 2
     path, corners = Path(arguments[0]), tuple(arguments[1:])
     try:
-        print(columns(read(path, corners), corners) if corners else table(read(path)))
+        block = columns(read(path, corners), corners) if corners else table(read(path))
+        if target is None:
+            print(block)
+        else:
+            target.write_text(replace_block(target.read_text(), name, block))
     except (OSError, ValueError) as error:
         print(f"ibawave.results: {error}", file=sys.stderr)
         return 1

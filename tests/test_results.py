@@ -57,3 +57,13 @@ def test_named_corners_get_a_column_each(tmp_path):
     text = results.columns(results.read(path, ("cold", "hot")), ("cold", "hot"))
     assert "| Noise figure, 200 to 900 MHz | 3.6 dB | 5.1 dB |" in text
     assert "| Input P1dB at 500 MHz, high range | not measured | not measured |" in text
+
+
+def test_block_is_replaced_between_markers():
+    text = "intro\n<!-- results -->\nold\n<!-- end results -->\noutro\n"
+    assert results.replace_block(text, "results", "new") == "intro\n<!-- results -->\nnew\n<!-- end results -->\noutro\n"
+
+
+def test_missing_markers_fail():
+    with pytest.raises(ValueError):
+        results.replace_block("no markers here\n", "results", "new")
