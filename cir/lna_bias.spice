@@ -42,12 +42,12 @@ xmlg7 lg lgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=
 xmlg8 lg lgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * reference input
-xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit at the reference density
+xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a long finger: the mirrors into the masters set the spread of every stage current under mismatch
 
 * pmos masters
-* four unit nmos copies of iref each draw four unit currents from a diode of four fingers. the
-* fingers copy the shape of the core devices on that line: 16 um for mp1, 4 um for mp2 and the
-* replicas, 2 um for mp3.
+* every nmos copy of iref is a finger of 8 um by 0.6 um like the diode. two fingers draw two unit
+* currents from a pmos diode of two fingers, whose shape is that of the core devices on its line:
+* 16 um for mp1, 4 um for mp2, mp3 and the replicas.
 xmn1 vbp1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn2 vbp2 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn3 vbp3m iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -64,21 +64,22 @@ xmb1w vbp1 pre vb1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.0
 xmb1n vb1n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=96 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
 
 * vbp2 boost for pre
+* eight more master units while pre is high, for mp2 and the replicas
 xmb2s vb2s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=7.54 pd=55.74 ps=60.38
 xmb2p vbp2 vbp2 vb2s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmb2w vbp2 pre vb2n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xmb2n vb2n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* line filters
-* about 21 kohm against the core's line bypass puts the corner near 1 MHz, which keeps the masters'
-* and the reference's noise off mp2 and mp3. the filters are shorted while pre is high, so the lines
-* settle on the masters' own 1/gm during wake.
+* line filter
+* about 21 kohm against the core's 8 pf puts vbp3's corner near 1 mhz, which keeps the master's and
+* the reference's noise off mp3. the filter is shorted while pre is high, so the line settles on the
+* master's own 1/gm during wake. vbp2 needs no filter, because mp2's gate is fed through rg2.
 xfilter3 vbp3m vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=21
 xmfs3n vbp3m pre vbp3 vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmfs3p vbp3m preb vbp3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * level-shift master
-* one unit over four load units carries one unit current; mls is four units over one load unit
+* one unit over four load units carries one unit current; mls is six units over two thirds of a unit
 xmpl vbnl vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnl vbnl vbnl snl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnla snl rnl1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -92,9 +93,9 @@ xmnb vbnb vbnb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 p
 xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * return replicas
-* each is a two-unit diode at two unit currents, at the density of the stage that its port faces, so
-* the load or shunt returned to it carries no current. the returns must stay ac grounds down to
-* 100 mhz, so each has about 30 pf of nmos capacitor, 44 fingers of 20 um by 4 um.
+* each is a one-unit diode at one unit current, in the shape of the device whose gate its port faces,
+* so the load or shunt returned to it carries no current. the returns must stay ac grounds down to
+* 100 mhz: vret0 has 30 pf of nmos capacitor (44 fingers of 20 um by 4 um), vret1 and vret2 60 pf.
 xmpr0 vret0 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr0 vss vret0 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
@@ -107,7 +108,8 @@ xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 
 
 * replica boost for pre
 * while pre is high each return replica gets eight more units of current and eight more units of
-* diode, so it charges its capacitor in some 40 ns at the level that it keeps afterwards
+* diode, so it charges its capacitor within pre at the level that it keeps afterwards. the switches
+* sit at the rails, where they have full gate drive and drop little.
 xmbs vboost preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.77
 xmbp0 vret0 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmbw0 bs0 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
@@ -120,8 +122,9 @@ xmbw2 bs2 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 p
 xmbn2 vret2 vret2 bs2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * y replica for pre
-* four unit currents through a copy of rf into a four-unit diode give in's level plus the level
-* shift, which is y's level. it runs only while pre is high.
+* four unit currents through three quarters of a load unit into a four-unit diode give in's level
+* plus the level shift (six unit currents through rf of half a unit), which is y's level. it runs
+* only while pre is high.
 xmyps vypm preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xmyp vyp vbp2 vypm vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xryp1 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -129,6 +132,7 @@ xryp2 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp3 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp4 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp5 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
+xryp6 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xmnyp vydiode vydiode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
 xcyp vss vyp vss vss sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=245 ps=286 $ 8 pf holds vyp while the core's mismatch current flows into it
 
