@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan went through a design review before circuit work, and a second reading of the plan raised
+The design went through a review before circuit work, and a second reading of it raised
 three further cases. Each row gives the failing case, its severity, the fix taken into the design (or the
 reason for none) and the bench or run that covers it. Rows R1 to R11 are from the first review;
 rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circuit was simulated. Rows S1 to S8 are from the review of
-the first circuit and T1 to T5 from the review of the revised plan; their figures are from the sign-off run named
+the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
 in the README.
 
 .. list-table::
@@ -130,32 +130,32 @@ in the README.
    * - S1
      - The amplifier compressed at the wake bench's own -30 dBm tone, with an input P1dB near -39 dBm at tt, because S21 was 26 dB and the buffer's sink could not carry the peak load current.
      - serious
-     - Loop gain cut to about 16 with RF of 833 ohm (S21 18.3 to 19.1 dB). The antiphase sink in the buffer is not built yet, so P1dB stays at -30.4 dBm at tt and -34.8 dBm at ss.
-     - compression bench (own rows p1db and p1db_low, pending)
+     - Loop gain cut to about 12 with RF of 500 ohm (S21 17.2 to 17.7 dB), buffer sink driven in antiphase from n2, stage 2 push-pull, M3 sized for the source current. Input P1dB -21.9 dBm at tt and -24.8 dBm at ss.
+     - compression bench at every corner (own row p1db); doc/attempts/p1db.md
    * - S2
      - Wake missed 250 ns at ss, because the pre timer was a long PMOS and the tone only appeared once pre ended.
      - serious
-     - Timer fed by a quarter unit current from the master of vbp2, y held at a replica level during pre, line filters shorted and return replicas boosted during pre. Wake is 168, 156 and 72 ns at tt, ss and ff.
+     - Timer fed by a quarter unit current from the master of vbp2, y held at a replica level during pre, vbp3's filter shorted and vbp1, vbp2 and the returns boosted during pre with their switches at the rails. Wake is 130, 216 and 70 ns at tt, ss and ff.
      - wake and rewake at every corner, with pre_ns printed; doc/attempts/wake.md
    * - S3
      - The kit's short NMOS has drain noise of 2 to 3.6 times 4kT*gm, and M1 carried most of F - 1.
      - serious
-     - MP1 has 16 um fingers at M1's current and M1 stays a unit device; M3 is an L = 0.5 um device and MP3 uses narrow fingers; vbp2 and vbp3 are filtered.
-     - noise bench at every corner (row nf_band, 4.94 dB worst at ff)
+     - MP1 has 16 um fingers at M1's current and M1 stays a unit device; MP2 is a second transconductor; M3 is an L = 0.5 um device; vbp3 is filtered; the input damping resistor is gone.
+     - noise bench at every corner (row nf_band, 4.46 dB worst at ff); 5.09 dB at the ff, 1.62 V, 85 C crossing is listed
    * - S4
      - The reference current had a 14.5 % sigma under mismatch with a one-unit reference pair.
      - serious
-     - Reference pair of four unit fingers, RB of 1.25 units. iref sigma over mean is 3.8 % under 16 seeds at tt.
-     - own rows iref_spread and s21_mid_sigma (the latter pending at 0.63 dB)
+     - Reference pair of four unit fingers, RB of 1.25 units; long fingers in the mirrors from iref. iref sigma over mean 3.8 %, S21 sigma 0.24 dB under 16 seeds at tt.
+     - own rows iref_spread and s21_mid_sigma
    * - S5
      - The two-tone frequencies were not the specification's 500 and 510 MHz.
      - moderate
-     - Corrected in the plan; the model is not built yet.
+     - The two tones are 500 and 510 MHz, as the specification sets; the model is not built yet.
      - model bench (pending)
    * - S6
      - About 90 pF of MIM took far more area than the core.
      - moderate
-     - Return replicas and gate-line bypass are MOS capacitors (30 pF NMOS on each return, 8 pF PMOS on each line); the MIM left is cc1, the input capacitor, the timer and two 2 pF bypasses.
+     - Return replicas and gate-line bypass are MOS capacitors (30 and 60 pF NMOS on the returns, 8 pF PMOS on each line); the MIM left is cc1, cc2, the feedback capacitor, the timer and two 2 pF bypasses.
      - area printed by the drawn core's sign-off (not drawn yet)
    * - S7
      - ibawave.worst had no caller in the product.
@@ -170,17 +170,17 @@ in the README.
    * - T1
      - y could not swing for the P1dB row, and the stack at ss did not close.
      - serious
-     - M3 carries the source current at -25 dBm; the buffer part is open with S1.
-     - compression bench at ss (pending)
+     - M3 at 0.95 mA carries the source current at -25 dBm; a loop gain near 12 keeps y's swing near 0.2 V there; the buffer's sink is driven in antiphase.
+     - compression bench at every corner (row p1db)
    * - T2
      - The supply line did not add up and left out the reference fix, M3 and the low range.
      - serious
-     - Current measured awake in both ranges: 10.7 and 10.8 mA at tt without the new buffer.
+     - Current measured awake in both ranges: 11.6 mA at tt in each, after the masters and replicas were halved.
      - supply bench (rows idd_active and idd_low)
    * - T3
      - The y node's noise refers through A(A + 1)/(A + 2) times (1/RF + 1/Ry), so its share grows at the lower loop gain.
      - serious
-     - Noise of the y node cut as in S3; the 4 dB stretch is missed (4.67 dB at tt).
+     - Noise of the y node cut as in S3. The 4 dB stretch is missed (4.16 dB at tt).
      - noise bench (row nf_band, stretch nf_typ)
    * - T4
      - With y held at vss during pre, in starts short of its level and a level-detected pre never ends.
@@ -190,5 +190,5 @@ in the README.
    * - T5
      - Cutting RF and A together leaves the low range mismatched, and n1 swings too far.
      - serious
-     - Switched shunts from in, n1 and n2 to their return replicas, RF unchanged. The transmission gates do not conduct at ss, and the step is 7.6 dB at tt.
-     - range and compression benches (own rows, pending); doc/attempts/range.md
+     - Switched shunts from in, n1 and n2 to their return replicas, RF unchanged. Met at tt and ff; at ss the mid-rail transmission gates do not conduct and the rows are listed.
+     - range and compression benches (own rows); doc/attempts/range.md

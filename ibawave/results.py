@@ -18,6 +18,8 @@ ROWS = [
     ("p1db_low", "Input P1dB at 500 MHz, low range", "min", "dBm"),
     ("range_step", "S21 step between the ranges at 500 MHz", "min", "dB"),
     ("range_s11", "S11, 100 to 900 MHz, low range", "max", "dB"),
+    ("range_k", "Rollett K, low range", "min", ""),
+    ("range_delta", "abs(Delta), low range", "max", ""),
     ("range_switch", "Tone settled after a low_gain edge", "max", "ns"),
     ("idd_active", "Active supply current, high range", "max", "mA"),
     ("idd_low", "Active supply current, low range", "max", "mA"),
@@ -59,10 +61,12 @@ def table(values):
 
 
 def columns(values, corners):
-    """One column for each named corner, for runs outside the sign-off corners."""
+    """One column for each named corner, for runs outside the sign-off corners; rows with no value at any of them are left out."""
     lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for row, label, _, unit in ROWS:
         found = values.get(row, {})
+        if not found:
+            continue
         cells = [f"{found[corner]:.3g} {unit}".strip() if corner in found else "not measured"
                  for corner in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")

@@ -53,10 +53,12 @@ def test_wrong_columns_fail(tmp_path):
 
 
 def test_named_corners_get_a_column_each(tmp_path):
-    path = write(tmp_path, "nf_band,hot,5.1,dB,schematic\nnf_band,cold,3.6,dB,schematic\nnf_band,tt,4.1,dB,schematic\n")
+    path = write(tmp_path, "nf_band,hot,5.1,dB,schematic\nnf_band,cold,3.6,dB,schematic\nnf_band,tt,4.1,dB,schematic\n"
+                           "p1db,cold,-24.0,dBm,schematic\n")
     text = results.columns(results.read(path, ("cold", "hot")), ("cold", "hot"))
     assert "| Noise figure, 200 to 900 MHz | 3.6 dB | 5.1 dB |" in text
-    assert "| Input P1dB at 500 MHz, high range | not measured | not measured |" in text
+    assert "| Input P1dB at 500 MHz, high range | -24 dBm | not measured |" in text
+    assert "S21, 100 to 900 MHz" not in text
 
 
 def test_block_is_replaced_between_markers():

@@ -18,14 +18,43 @@ The tables below are written from the runs named above each one by `make results
 From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 
 <!-- results -->
+| Figure | tt | Worst corner |
+|---|---|---|
+| S21, 100 to 900 MHz, high range | 17.4 dB | 17.2 dB (ss) |
+| S11, 100 to 900 MHz, high range | -14 dB | -13.3 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | 3.68 | 3.57 (ss) |
+| abs(Delta), 10 MHz to 10 GHz | 0.261 | 0.325 (ss) |
+| Noise figure, 200 to 900 MHz | 4.16 dB | 4.46 dB (ff) |
+| Gain of a -30 dBm tone at 500 MHz, transient | 17.6 dB | 17.3 dB (ff) |
+| Wake-up to within 0.5 dB | 130 ns | 216 ns (ss) |
+| Wake-up after a 90 ns sleep | 118 ns | 176 ns (ss) |
+| Tone gain after a 0.6 V step at the input | 17.6 dB | 17.3 dB (ff) |
+| Input P1dB at 500 MHz, high range | -21.9 dBm | -24.8 dBm (ss) |
+| Input P1dB at 500 MHz, low range | -15 dBm | -25 dBm (ss) |
+| S21 step between the ranges at 500 MHz | not measured | |
+| S11, 100 to 900 MHz, low range | not measured | |
+| Rollett K, low range | not measured | |
+| abs(Delta), low range | not measured | |
+| Tone settled after a low_gain edge | not measured | |
+| Active supply current, high range | 11.6 mA | 11.6 mA (tt) |
+| Active supply current, low range | 11.6 mA | 11.6 mA (tt) |
+| Power-down supply current, ff and 85 C | | 1.07 uA (ff) |
+| Reference start from zero current | 99 ns | 140 ns (ss) |
 <!-- end results -->
 
 At ss the low range does not switch in, so the range bench fails there and the sign-off run records no range figure at any corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
 
 <!-- low_range -->
+| Figure | tt | ff |
+|---|---|---|
+| S21 step between the ranges at 500 MHz | 10.5 dB | 13.1 dB |
+| S11, 100 to 900 MHz, low range | -13.6 dB | -11.1 dB |
+| Rollett K, low range | 20.2 | 23.4 |
+| abs(Delta), low range | 0.253 | 0.288 |
+| Tone settled after a low_gain edge | 12.3 ns | 11.5 ns |
 <!-- end low_range -->
 
-Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of its mean and S21 at 500 MHz a sigma of 0.21 dB. The S21 spread across the corners at 500 MHz is 0.49 dB. What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, and the behavioural model with its agreement row and IIP3, which is not built yet. The 4 dB noise figure stretch at tt is missed. The crossings of the specification's ranges are recorded in doc/crossings.md.
+Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of its mean and S21 at 500 MHz a sigma of 0.24 dB, and S21 from 100 to 900 MHz stays between 16.9 and 17.7 dB. The S21 spread across the corners at 500 MHz is 0.33 dB. The 4 dB noise figure stretch at tt is missed (4.16 dB). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, and the behavioural model with its agreement row and IIP3, which is not built yet. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ## Pins
 
@@ -64,7 +93,7 @@ The project needs ngspice, the SKY130 kit under PDK_ROOT, Python 3 with venv, an
 | `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 
-`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 1.5 minutes on this 8-core machine.
+`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 3 minutes on this 8-core machine (`signoff run` alone 2 minutes 58 seconds in the run above).
 
 In a fresh clone `make venv` must come first, because the benches' posts run in .venv. Single benches then run while designing with `signoff sim signoff/ibawave.toml BENCH --corner tt`.
 

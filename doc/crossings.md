@@ -23,9 +23,6 @@ Before the corners count as closed, the benches run once outside CI at the cross
 | Tone gain after a 0.6 V step at the input | 16.3 dB | 15.7 dB | 18.9 dB | 19 dB |
 | Input P1dB at 500 MHz, high range | -22.5 dBm | -20.9 dBm | -21.3 dBm | -24 dBm |
 | Input P1dB at 500 MHz, low range | -22.3 dBm | -13.7 dBm | -13.5 dBm | -16.3 dBm |
-| S21 step between the ranges at 500 MHz | not measured | not measured | not measured | not measured |
-| S11, 100 to 900 MHz, low range | not measured | not measured | not measured | not measured |
-| Tone settled after a low_gain edge | not measured | not measured | not measured | not measured |
 | Active supply current, high range | 11.3 mA | 14.4 mA | 12.3 mA | 9.01 mA |
 | Active supply current, low range | 11.3 mA | 14.5 mA | 12.3 mA | 9.01 mA |
 | Power-down supply current, ff and 85 C | 0.164 uA | 0.557 uA | 1.08 uA | 0.34 uA |

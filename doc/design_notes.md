@@ -59,3 +59,19 @@ The low range's shunts return to replicas near 0.9 to 1.0 V. At ss, 1.62 V and -
 ## Slow return replicas and lines on wake
 
 With 30 pF on each return replica and two unit currents, vret1 and vret2 took some 250 ns to reach their level at ss. While pre is high each replica now gets eight more units of current and of diode, and vbp1's master twelve more units, so they charge at the level that they keep afterwards.
+
+## Core currents rising with the supply
+
+At ss the core drew 7.5 mA at 1.62 V and 9.1 mA at 1.98 V, although the reference current moved by 1 %. The core's PMOS sources, at L = 0.18 um, see a drain voltage that grows with vdd while their masters see only their own VSG, and channel-length modulation raises their current by about 20 %. The loop gain rose with it and K fell to 0.71 near 1.9 GHz at ss, 1.98 V and -40 C. Longer PMOS sources (L = 0.36 um) cut the rise to 12 % but put more gate capacitance on the input and lowered K further, so they were not kept. A capacitor of about 0.13 pF across RF gives the loop phase lead above the band and made K at least 3.1 at every corner and crossing; it also takes up the inductive input admittance, so the input damping network and its noise were removed.
+
+## Complementary stage 2
+
+With unit NMOS at a gm of about nine times their current, n1 and n2 swinging 0.14 V at -25 dBm drove M2 and M3 out of current on one half-cycle at ss. MP2 is now AC-coupled to n1 like MP1, so stage 2 is push-pull. The noise figure fell by about 0.6 dB at the same gains, and that margin paid for a lower loop gain (RF of 500 ohm), which brought the input P1dB at ss from -27.3 to -24.8 dBm.
+
+## Mirror fingers and the spread of S21
+
+With unit fingers in the NMOS mirrors from iref to the masters, S21 at 500 MHz had a sigma of 0.63 dB under 16 seeds at tt, and stage 1's current spanned 4.4 to 5.9 mA. The mirror fingers are now 8 um by 0.6 um.
+
+## Boost switches at mid-rail
+
+The first pre boosts switched the boosted diodes at their drains, near 0.9 V, and the boost sources through narrow switches. The drops there left vbp2 and the returns some tens of mV off their final levels when pre ended, and the 21 kohm filter on vbp2 and the 60 pF returns took 100 ns or more to recover, which showed as a slow tail in the wake tone. The boost switches now sit at the rails and are wide, and vbp2's filter was removed because rg2 and cc2 already filter MP2's gate.

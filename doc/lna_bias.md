@@ -21,15 +21,15 @@ lna_bias turns the reference current, en and low_gain into every bias line and c
 
 ## Design
 
-The iref diode feeds three NMOS mirrors of four units, each drawing four unit currents from a diode-connected PMOS master of four fingers whose shape is that of the core devices on its line (16 um fingers for MP1, 4 um for MP2 and the replicas, 2 um for MP3). vbp2 and vbp3 reach the core through 21 kohm filters, which with the core's 8 pF put the line corner near 1 MHz, so the noise of the reference and the masters stays off MP2 and MP3; a transmission gate shorts each filter while pre is high. One-finger copies from the master of vbp3 feed the level-shift master (a unit NMOS over four load units) and the buffer's sink master. Two-unit copies from the master of vbp2 feed the return replicas, two-unit diodes at the density of the stage each faces, each with a 30 pF NMOS capacitor.
+The iref diode, a finger of 8 um by 0.6 um, feeds three NMOS mirrors of two such fingers, each drawing two unit currents from a diode-connected PMOS master of two fingers whose shape is that of the core devices on its line (16 um fingers for MP1, 4 um for MP2, MP3 and the replicas). The long mirror fingers keep the stage currents' spread under mismatch small: in a scratch run of 16 seeds at tt, in which only these fingers differed, the sigma of S21 at 500 MHz fell from 0.63 dB with unit fingers to 0.25 dB. vbp3 reaches the core through a 21 kohm filter, which with the core's 8 pF puts the line corner near 1 MHz, so the noise of the reference and the master stays off MP3; a transmission gate shorts it while pre is high. MP2's gate is fed through rg2 in the core, so vbp2 needs no filter. One-finger copies from the master of vbp3 feed the level-shift master (a unit NMOS over four load units) and the buffer's sink master. One-finger copies from the master of vbp2 feed the return replicas, one-unit diodes in the shape of the device each return faces, with 30 pF of NMOS capacitor on vret0 and 60 pF on vret1 and vret2.
 
 The enable buffer is three inverters; pd is the last. While pd is high, PMOS switches hold every PMOS line and master at vdd and NMOS switches hold iref, vbnl, vbnb and the returns at vss.
 
 ## Pre pulse
 
-Four PMOS of the master's shape in series, from the master of vbp2, charge a 0.8 pF MIM timer with about a quarter of the unit current, so the pulse follows the reference: 76, 126 and 50 ns at tt, ss and ff in the sign-off run, counted from en. A minimum NMOS empties the timer within a few ns of en falling, so every wake gets a whole pulse. While pre is high:
-- twelve more master units are switched onto vbp1, and eight more units of current and diode onto each return replica, so the lines and returns reach their levels within pre at the levels they keep afterwards;
-- the y replica runs: four unit currents through a copy of RF into a four-unit diode give in's level plus the level shift;
+Four PMOS of the master's shape in series, from the master of vbp2, charge a 1.35 pF MIM timer with about a quarter of the unit current, so the pulse follows the reference: 93, 134 and 66 ns at tt, ss and ff in the sign-off run, counted from en. A minimum NMOS empties the timer within a few ns of en falling, so every wake gets a whole pulse. While pre is high:
+- twelve more master units are switched onto vbp1, eight onto vbp2, and eight more units of current and diode onto each return replica, so the lines and returns reach their levels within pre at the levels they keep afterwards; every boost switch sits at a rail, where it has full gate drive;
+- the y replica runs: four unit currents through three quarters of a load unit into a four-unit diode give in's level plus the level shift;
 - lg is held low, so every wake starts in the high range.
 
 ## Range select

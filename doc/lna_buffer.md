@@ -43,7 +43,7 @@ Under a large tone the stage clips at the bottom of out's swing. As y falls, out
 
 ## The stack at ss
 
-ibawave architecture, Linearity, asks that MP3's saturation voltage above y, y's peak swing, the follower's VGS, out's peak swing and the sink's saturation voltage add to at most 1.55 V at ss, 1.62 V and -40 C. buffer_stack_v is the buffer's part of that sum with y's swing at 0.3 V peak. It adds 0.3 V, the follower's VGS, 0.3 V times the small-signal gain and the sink's saturation voltage. MP3's saturation voltage below comes from a scratch operating-point run of the whole amplifier with the first cut of the retargeted core and bias, `signoff sim` at each corner through a deck that is not part of the project.
+The design budgets MP3's saturation voltage above y, y's peak swing, the follower's VGS, out's peak swing and the sink's saturation voltage to add to at most 1.55 V at ss, 1.62 V and -40 C. buffer_stack_v is the buffer's part of that sum with y's swing at 0.3 V peak. It adds 0.3 V, the follower's VGS, 0.3 V times the small-signal gain and the sink's saturation voltage. MP3's saturation voltage below comes from a scratch operating-point run of the whole amplifier with the first cut of the retargeted core and bias, `signoff sim` at each corner through a deck that is not part of the project.
 
 | Corner | MP3 saturation voltage | buffer_stack_v | Sum | Supply | Supply less sum |
 |---|---|---|---|---|---|
@@ -192,10 +192,10 @@ In the wake run at ss, out fell from its sleep level of 0.098 V to 0.027 V durin
 
 ## Open items
 
-- y_p1db_v is 0.353 V at tt and 0.233 V at ss, against 0.4 V and 0.3 V. The targets are met with y near 1.10 V at tt and 1.065 V at ss (The level of y).
-- The stack at ss adds to 1.607 V against the 1.55 V budget of ibawave architecture, Linearity.
-- With the first cut of the core, S11 at ss is -8.74 dB against the -9 dB limit, and the load on n2, 139 fF at ss, is new to the core.
-- The buffer's out is pulled down during pre as long as y is held at vss while the sink is biased (In the whole amplifier).
+- y_p1db_v is 0.353 V at tt and 0.233 V at ss on the block bench, against 0.4 V and 0.3 V.
+- The stack at ss adds to 1.607 V against the 1.55 V budget.
+
+Neither holds back the whole amplifier of the present revision. With the core's loop gain near 12, stage 2 push-pull and the feedback capacitor across RF, the sign-off run named in the README gives an input P1dB of -24.8 dBm at ss against the -25 dBm row and S11 of -13.3 dB at ss, and y is held at its replica level during pre, so out no longer falls then. The whole-amplifier figures in the section above are from the first cut of the core and were not rerun.
 
 ## Design notes
 

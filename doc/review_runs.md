@@ -27,7 +27,7 @@ The design review asks for a set of figures that no sign-off row holds. They are
 | Re(Zin) at rfin | 58.4 ohm |
 | Im(Zin) at rfin | 15.8 ohm |
 
-The lag is over the 40 degree budget of the plan. The input match still meets its limit because the 1 pF input capacitor takes up the inductive part of the input admittance.
+The lag is over the 40 degree budget of the first design. The input match still meets its limit because the 1 pF input capacitor takes up the inductive part of the input admittance.
 
 ## Noise contributions (contributions)
 

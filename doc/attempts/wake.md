@@ -26,5 +26,10 @@ The core was retargeted to a loop gain near 16, and the bias gained line filters
 | 9 | vbp1 master boosted by twelve units during pre | 269 ns | 366 ns | 87 ns |
 | 10 | switch from g1 to vbp1 four times wider | 148 ns | 158 ns | 71 ns |
 | 11 | gate-line bypass as PMOS capacitors, low range added, timer 0.8 pF, y hold switch four times wider | 168 ns | 156 ns | 72 ns |
+| 12 | the buffer with its antiphase sink, masters and replicas halved for the current budget | 147 ns | 231 ns | 83 ns |
+| 13 | MP2 AC-coupled to n1 through rg2, RF of 500 ohm | 174 ns | 290 ns | 88 ns |
+| 14 | rg2 shorted during pre, vbp2 boosted during pre, timer 1.35 pF | 268 ns | 369 ns | 176 ns |
+| 15 | vbp2's filter removed, since rg2 and cc2 already filter mp2's gate | 164 ns | 260 ns | 89 ns |
+| 16 | boost switches moved to the rails and widened | 129 ns | 214 ns | 70 ns |
 
-In attempts 6 to 9 the input was still far below its level when pre ended. The line filters held vbp2 and vbp3 with a time constant of about 170 ns (attempt 6), and in attempt 9 g1 stayed some 0.15 V above vbp1 through the small switch, so MP1 carried a fraction of its current. With PMOS capacitors on the lines the pre pulse shortened, because a PMOS capacitor has almost no capacitance while its line sits at vdd, and with the narrow hold switch y rose to 1.2 V during pre at ss and drove out upward. Attempt 11 is the present design; its sign-off figures are in the README.
+In attempts 6 to 9 the input was still far below its level when pre ended. The line filters held vbp2 and vbp3 with a time constant of about 170 ns (attempt 6), and in attempt 9 g1 stayed some 0.15 V above vbp1 through the small switch, so MP1 carried a fraction of its current. With PMOS capacitors on the lines the pre pulse shortened, because a PMOS capacitor has almost no capacitance while its line sits at vdd, and with the narrow hold switch y rose to 1.2 V during pre at ss and drove out upward. In attempts 13 to 15 vbp2 left pre about 70 mV away from its final level, because the boost's switches dropped part of the supply at mid-rail, and the 21 kohm filter then took some 170 ns to bring MP2's bias back; the 60 pF returns did the same through their 1 kohm diodes. With the switches at the rails the boosted replicas and masters sit at the level they keep (attempt 16). Attempt 16 is the present design; its sign-off figures are in the README.
