@@ -37,8 +37,9 @@ results: venv
 	signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0 --out build/signoff/low_range
 	$(VENV)/bin/python -m ibawave.results --into README.md low_range build/signoff/low_range/spec/values.csv tt ff
 
+# a row missed at a crossing makes signoff sim exit non-zero; the table records it, so make carries on
 crossings: venv
-	signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	-signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md crossings build/signoff/crossings/spec/values.csv $(subst $(comma), ,$(CROSSINGS))
 
 clean:

@@ -18,8 +18,8 @@ Before the corners count as closed, the benches run once outside CI at the cross
 | abs(Delta), 10 MHz to 10 GHz | 0.269 | 0.23 | 0.242 | 0.29 |
 | Noise figure, 200 to 900 MHz | 3.92 dB | 5.09 dB | 4.19 dB | 3.28 dB |
 | Gain of a -30 dBm tone at 500 MHz, transient | 16.3 dB | 15.7 dB | 18.9 dB | 19 dB |
-| Wake-up to within 0.5 dB | 134 ns | 78.2 ns | 149 ns | 161 ns |
-| Wake-up after a 90 ns sleep | 113 ns | 93.9 ns | 139 ns | 147 ns |
+| Wake-up to within 0.5 dB | 133 ns | 78.4 ns | 150 ns | 161 ns |
+| Wake-up after a 90 ns sleep | 113 ns | 94 ns | 139 ns | 148 ns |
 | Tone gain after a 0.6 V step at the input | 16.3 dB | 15.7 dB | 18.9 dB | 19 dB |
 | Input P1dB at 500 MHz, high range | -22.5 dBm | -20.9 dBm | -21.3 dBm | -24 dBm |
 | Input P1dB at 500 MHz, low range | -22.3 dBm | -13.7 dBm | -13.5 dBm | -16.3 dBm |
