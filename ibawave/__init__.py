@@ -36,7 +36,6 @@ def read_wrdata(path, count):
 
     if not np.all(np.isfinite(table)):
         raise ValueError("file holds a non-finite number")
-    # the submodule ibawave.range hides the builtin range in this file once it is imported
     scale = table[:, 0]
     for column, values in enumerate(table.T[2::2], start=1):
         if not np.array_equal(values, scale):

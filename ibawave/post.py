@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from ibawave import compression, noise, sparam, tone
-from ibawave import range as gain_range
+from ibawave import low_range
 
 FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"], "wake": ["wake.txt"],
          "rewake": ["wake.txt"], "upset": ["upset.txt"],
@@ -21,7 +21,7 @@ def measure(bench, paths):
     if bench == "compression":
         return compression.figures(*paths, TONE_FREQUENCY)
     if bench == "range":
-        return gain_range.figures(*paths, TONE_FREQUENCY)
+        return low_range.figures(*paths, TONE_FREQUENCY)
     path = paths[0]
     if bench == "sparam":
         return sparam.figures(sparam.read(path))

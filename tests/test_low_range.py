@@ -5,7 +5,7 @@ import pytest
 
 from cases.make_cases import LOW_S11, LOW_S21_DB, S12_DB, S22, wrdata_text
 from conftest import parse_figures
-from ibawave import range as gain_range
+from ibawave import low_range
 
 FREQUENCY = 500e6
 RISE = 100e-9
@@ -57,7 +57,7 @@ SLOWER_FALL = (5e-9, 40e-9)
 @pytest.mark.parametrize("taus", [SLOWER_RISE, SLOWER_FALL])
 def test_settling_after_each_edge(taus):
     rise_tau, fall_tau = taus
-    rise, fall = gain_range.switch_times(*record(rise_tau, fall_tau), FREQUENCY)
+    rise, fall = low_range.switch_times(*record(rise_tau, fall_tau), FREQUENCY)
 
     assert rise * 1e9 == pytest.approx(settling(HIGH, LOW, rise_tau) * 1e9, abs=1.0)
     assert fall * 1e9 == pytest.approx(settling(LOW, HIGH, fall_tau) * 1e9, abs=1.0)
@@ -65,7 +65,7 @@ def test_settling_after_each_edge(taus):
 
 def test_edges_are_the_50_percent_crossings():
     time, _, low_gain = record(*SLOWER_RISE)
-    rise, fall = gain_range.edges(time, low_gain)
+    rise, fall = low_range.edges(time, low_gain)
 
     assert rise == pytest.approx(RISE, abs=0.02e-9)
     assert fall == pytest.approx(FALL, abs=0.02e-9)
@@ -73,17 +73,17 @@ def test_edges_are_the_50_percent_crossings():
 
 def test_tone_without_a_step_fails():
     with pytest.raises(ValueError, match="does not switch the range"):
-        gain_range.switch_times(*record(*SLOWER_RISE, low=HIGH), FREQUENCY)
+        low_range.switch_times(*record(*SLOWER_RISE, low=HIGH), FREQUENCY)
 
 
 def test_tone_unsettled_before_the_rise_fails():
     with pytest.raises(ValueError, match="not settled before the low_gain rise"):
-        gain_range.switch_times(*record(*SLOWER_RISE, early_tau=40e-9), FREQUENCY)
+        low_range.switch_times(*record(*SLOWER_RISE, early_tau=40e-9), FREQUENCY)
 
 
 def test_record_ending_too_soon_fails():
     with pytest.raises(ValueError, match="ends too soon after the low_gain fall"):
-        gain_range.switch_times(*record(*SLOWER_RISE, stop=FALL + 30e-9), FREQUENCY)
+        low_range.switch_times(*record(*SLOWER_RISE, stop=FALL + 30e-9), FREQUENCY)
 
 
 @pytest.mark.parametrize("shape", ["flat", "twice", "high first"])
@@ -96,7 +96,7 @@ def test_low_gain_that_does_not_toggle_once_fails(shape):
     else:
         low_gain = 1.8 - low_gain
     with pytest.raises(ValueError, match="low_gain"):
-        gain_range.switch_times(time, out, low_gain, FREQUENCY)
+        low_range.switch_times(time, out, low_gain, FREQUENCY)
 
 
 def write_folder(folder, cases, high="known_gain.s2p", low="known_gain_low.s2p", taus=SLOWER_RISE):
