@@ -12,6 +12,8 @@ xrange vdd vss rfin n1 n2 vret0 vret1 vret2 lg lgb lna_range
 xbuffer vdd vss y n2 rfout vbnb lna_buffer
 
 * wire estimates between blocks
+* these are the routes from block to block; each block carries its own internal wiring as well, so
+* nodes such as y and pd appear in both on purpose
 cwpd pd vss 15f
 cwpre pre vss 10f
 cwpreb preb vss 5f
@@ -22,9 +24,11 @@ cwvbnl vbnl vss 10f
 cwvbnb vbnb vss 10f
 cwvret0 vret0 vss 10f
 cwvret1 vret1 vss 10f
+cwvret2 vret2 vss 10f
 cwvyp vyp vss 10f
 cwlg lg vss 10f
 cwlgb lgb vss 10f
-cwvret2 vret2 vss 10f
+cwn1 n1 vss 10f
+cwn2 n2 vss 10f
 cwy y vss 5f
 .ends ibawave

@@ -46,7 +46,7 @@ xrz3 rz1 pc vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ load unit
 xmsx pc ng vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit finger: about 1.25 unit currents, at a higher vds than xm1
 
 * power-down
-xminvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives three switch gates
+xminvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives two switch gates
 xminvn pdb pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small
 xmoffn ng pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties ng and, through rx, nc
 xmoffp pg pdb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror gates at vdd

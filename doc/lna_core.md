@@ -1,6 +1,6 @@
 # lna_core
 
-lna_core is the amplifier core: three DC-coupled common-source stages with resistive shunt feedback from y to in. It is the part of ibawave that will be drawn. The netlist is hand-written in cir/lna_core.spice, with the reason for each size beside the device.
+lna_core is the amplifier core: three DC-coupled common-source stages with resistive shunt feedback from y to in. It is the part of ibawave that will be drawn, and this netlist is the one to draw: its devices and connections are frozen, and only its wire estimates will give way to the extraction. The netlist is hand-written in cir/lna_core.spice, with the reason for each size beside the device.
 
 ## Ports
 
