@@ -141,7 +141,7 @@ in the README.
      - The kit's short NMOS has drain noise of 2 to 3.6 times 4kT*gm, and M1 carried most of F - 1.
      - serious
      - MP1 has 16 um fingers at M1's current and M1 stays a unit device; MP2 is a second transconductor; M3 is an L = 0.5 um device; vbp3 is filtered; the input damping resistor is gone.
-     - noise bench at every corner (row nf_band, 4.46 dB worst at ff); 5.09 dB at the ff, 1.62 V, 85 C crossing is listed
+     - noise bench at every corner (row nf_band, 4.47 dB worst at ff); 5.10 dB at the ff, 1.62 V, 85 C crossing is listed
    * - S4
      - The reference current had a 14.5 % sigma under mismatch with a one-unit reference pair.
      - serious

@@ -20,11 +20,11 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 <!-- results -->
 | Figure | tt | Worst corner |
 |---|---|---|
-| S21, 100 to 900 MHz, high range | 17.4 dB | 17.2 dB (ss) |
-| S11, 100 to 900 MHz, high range | -14 dB | -13.3 dB (ss) |
-| Rollett K, 10 MHz to 10 GHz | 3.68 | 3.57 (ss) |
+| S21, 100 to 900 MHz, high range | 17.5 dB | 17.2 dB (ss) |
+| S11, 100 to 900 MHz, high range | -14 dB | -13.1 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | 3.63 | 3.51 (ss) |
 | abs(Delta), 10 MHz to 10 GHz | 0.261 | 0.325 (ss) |
-| Noise figure, 200 to 900 MHz | 4.16 dB | 4.46 dB (ff) |
+| Noise figure, 200 to 900 MHz | 4.16 dB | 4.47 dB (ff) |
 | Gain of a -30 dBm tone at 500 MHz, transient | 17.6 dB | 17.3 dB (ff) |
 | Wake-up to within 0.5 dB | 130 ns | 216 ns (ss) |
 | Wake-up after a 90 ns sleep | 118 ns | 176 ns (ss) |
@@ -47,9 +47,9 @@ At ss the low range does not switch in, so the range bench fails there and the s
 <!-- low_range -->
 | Figure | tt | ff |
 |---|---|---|
-| S21 step between the ranges at 500 MHz | 10.5 dB | 13.1 dB |
+| S21 step between the ranges at 500 MHz | 10.6 dB | 13.1 dB |
 | S11, 100 to 900 MHz, low range | -13.6 dB | -11.1 dB |
-| Rollett K, low range | 20.2 | 23.4 |
+| Rollett K, low range | 20.4 | 23.5 |
 | abs(Delta), low range | 0.253 | 0.288 |
 | Tone settled after a low_gain edge | 12.3 ns | 11.5 ns |
 <!-- end low_range -->
@@ -93,7 +93,7 @@ The project needs ngspice, the SKY130 kit under PDK_ROOT, Python 3 with venv, an
 | `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 
-`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 3 minutes on this 8-core machine (`signoff run` alone 2 minutes 58 seconds in the run above).
+`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 3 minutes on this 8-core machine (`signoff run` alone 3 minutes 15 seconds in the run above).
 
 In a fresh clone `make venv` must come first, because the benches' posts run in .venv. Single benches then run while designing with `signoff sim signoff/ibawave.toml BENCH --corner tt`.
 

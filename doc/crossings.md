@@ -12,11 +12,11 @@ Before the corners count as closed, the benches run once outside CI at the cross
 <!-- crossings -->
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_hot_high_passives | ss_cold_high_supply |
 |---|---|---|---|---|
-| S21, 100 to 900 MHz, high range | 16.4 dB | 15.5 dB | 18.5 dB | 19 dB |
-| S11, 100 to 900 MHz, high range | -12.2 dB | -13.4 dB | -14.7 dB | -9.23 dB |
-| Rollett K, 10 MHz to 10 GHz | 3.69 | 4.38 | 3.66 | 3.1 |
+| S21, 100 to 900 MHz, high range | 16.4 dB | 15.5 dB | 18.5 dB | 19.1 dB |
+| S11, 100 to 900 MHz, high range | -12.2 dB | -13.3 dB | -14.7 dB | -9.23 dB |
+| Rollett K, 10 MHz to 10 GHz | 3.64 | 4.33 | 3.61 | 3.04 |
 | abs(Delta), 10 MHz to 10 GHz | 0.269 | 0.23 | 0.242 | 0.29 |
-| Noise figure, 200 to 900 MHz | 3.92 dB | 5.09 dB | 4.19 dB | 3.28 dB |
+| Noise figure, 200 to 900 MHz | 3.92 dB | 5.1 dB | 4.2 dB | 3.28 dB |
 | Gain of a -30 dBm tone at 500 MHz, transient | 16.3 dB | 15.7 dB | 18.9 dB | 19 dB |
 | Wake-up to within 0.5 dB | 133 ns | 78.4 ns | 150 ns | 161 ns |
 | Wake-up after a 90 ns sleep | 113 ns | 94 ns | 139 ns | 148 ns |
@@ -25,13 +25,13 @@ Before the corners count as closed, the benches run once outside CI at the cross
 | Input P1dB at 500 MHz, low range | -22.3 dBm | -13.7 dBm | -13.5 dBm | -16.3 dBm |
 | Active supply current, high range | 11.3 mA | 14.4 mA | 12.3 mA | 9.01 mA |
 | Active supply current, low range | 11.3 mA | 14.5 mA | 12.3 mA | 9.01 mA |
-| Power-down supply current, ff and 85 C | 0.164 uA | 0.557 uA | 1.08 uA | 0.34 uA |
+| Power-down supply current, ff and 85 C | 0.164 uA | 0.557 uA | 1.08 uA | 0.339 uA |
 | Reference start from zero current | 81 ns | 71.8 ns | 131 ns | 146 ns |
 <!-- end crossings -->
 
 ## Misses
 
-- The noise figure is 5.09 dB at 900 MHz at ff, 1.62 V and 85 C, over the 5 dB of the specification's row. At 1.62 V and 85 C the core's PMOS sources run nearer triode and S21 falls to 15.8 dB, so the later stages' noise refers to the input through less gain. It is listed in signoff/pending.
+- The noise figure is 5.10 dB at 900 MHz at ff, 1.62 V and 85 C, over the 5 dB of the specification's row. At 1.62 V and 85 C the core's PMOS sources run nearer triode and S21 falls to 15.8 dB, so the later stages' noise refers to the input through less gain. It is listed in signoff/pending.
 - The low range does not switch in at ss, 1.62 V and -40 C with low passives, for the reason given in doc/attempts/range.md. At ss with 1.98 V it switches and meets its rows.
 - S11 is -9.23 dB at ss, 1.98 V and -40 C, where the loop gain is highest; it meets the -9 dB row with little margin.
 

@@ -62,7 +62,7 @@ With 30 pF on each return replica and two unit currents, vret1 and vret2 took so
 
 ## Core currents rising with the supply
 
-At ss the core drew 7.5 mA at 1.62 V and 9.1 mA at 1.98 V, although the reference current moved by 1 %. The core's PMOS sources, at L = 0.18 um, see a drain voltage that grows with vdd while their masters see only their own VSG, and channel-length modulation raises their current by about 20 %. The loop gain rose with it and K fell to 0.71 near 1.9 GHz at ss, 1.98 V and -40 C. Longer PMOS sources (L = 0.36 um) cut the rise to 12 % but put more gate capacitance on the input and lowered K further, so they were not kept. A capacitor of about 0.13 pF across RF gives the loop phase lead above the band and made K at least 3.1 at every corner and crossing; it also takes up the inductive input admittance, so the input damping network and its noise were removed.
+At ss the core drew 7.5 mA at 1.62 V and 9.1 mA at 1.98 V, although the reference current moved by 1 %. The core's PMOS sources, at L = 0.18 um, see a drain voltage that grows with vdd while their masters see only their own VSG, and channel-length modulation raises their current by about 20 %. The loop gain rose with it and K fell to 0.71 near 1.9 GHz at ss, 1.98 V and -40 C. Longer PMOS sources (L = 0.36 um) cut the rise to 12 % but put more gate capacitance on the input and lowered K further, so they were not kept. A capacitor of about 0.13 pF across RF gives the loop phase lead above the band and made K at least 3.0 at every corner and crossing; it also takes up the inductive input admittance, so the input damping network and its noise were removed.
 
 ## Complementary stage 2
 

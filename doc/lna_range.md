@@ -22,7 +22,7 @@ Each shunt is a group of load units in parallel from its node to a transmission 
 | n1 to vret1 | 20 (50 ohm) | 400 and 800 um | cuts stage 1's gain, which sets most of the step |
 | n2 to vret2 | 12 (84 ohm) | 120 and 240 um | the rest of the step |
 
-The gates' on resistance adds to the shunts', and their capacitance loads n1 and n2 in the high range, where the feedback capacitor across RF leaves S11 enough margin (-13.4 dB worst in the sign-off run). lna_bias holds lg low during pre, so every wake starts in the high range.
+The gates' on resistance adds to the shunts', and their capacitance loads n1 and n2 in the high range, where the feedback capacitor across RF leaves S11 enough margin (-13.1 dB worst in the sign-off run). lna_bias holds lg low during pre, so every wake starts in the high range.
 
 ## Limits
 
