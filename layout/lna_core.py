@@ -1,0 +1,489 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "resistor": (66, 13),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# every figure below is in nm
+SD = 300
+BAR_Y = 180
+BAR_H = 350
+PAD_Y = 180
+RISER = 400
+SPACE3 = 300
+BUS_H = 400
+BUS_PITCH = 1000
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("lna_core")
+        self.layers = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.labels = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
+        self.met3 = []
+        self.landings = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((round(x1), round(x2)))
+        y1, y2 = sorted((round(y1), round(y2)))
+        self.top.shapes(self.layers[layer]).insert(db.Box(x1, y1, x2, y2))
+
+    def cut(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        # fill a region with a centred array of cuts
+        def places(lo, hi):
+            count = max(1, int((hi - lo - size) // (size + space)) + 1)
+            span = count * size + (count - 1) * space
+            start = 5 * round((lo + (hi - lo - span) / 2 + size / 2) / 5)
+            return [start + i * (size + space) for i in range(count)]
+        for x in places(x1, x2):
+            for y in places(y1, y2):
+                self.cut(layer, x, y, size)
+
+    def label(self, layer, net, x, y):
+        self.top.shapes(self.labels[layer]).insert(db.Text(net, db.Trans(db.Vector(round(x), round(y)))))
+
+    def via(self, x, y):
+        self.box("met1", x - 130, y - 160, x + 130, y + 160)
+        self.cut("via", x, y, 150)
+        self.box("met2", x - 160, y - 130, x + 160, y + 130)
+
+    def via2(self, x, y):
+        self.box("met2", x - 200, y - 200, x + 200, y + 200)
+        self.cut("via2", x, y, 200)
+        self.box("met3", x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
+
+    def riser(self, net, x_range, y_from, y_to, from_met1=False, start_via=True, taps=(), jog=None, jog4=None, step=50):
+        # a met3 riser at the first free x in x_range, clear of every other riser and of other nets' plates
+        y1, y2 = sorted((y_from, y_to))
+        y1, y2 = y1 - RISER / 2, y2 + RISER / 2
+        x = 10 * round(x_range[0] / 10)
+        while x <= x_range[1]:
+            a, b = x - RISER / 2, x + RISER / 2
+            if all((other == net and plate) or b + space <= ox1 or ox2 + space <= a or y2 + space <= oy1 or oy2 + space <= y1
+                   for other, ox1, oy1, ox2, oy2, space, plate in self.met3):
+                break
+            x += step
+        else:
+            raise RuntimeError(f"no free met3 track for {net} in {x_range}")
+        if jog is not None:
+            self.via(jog, y_from)
+            self.box("met2", min(jog, x) - 200, y_from - 200, max(jog, x) + 200, y_from + 200)
+        if jog4 is not None:
+            self.box("met4", min(jog4, x) - 200, y_from - 200, max(jog4, x) + 200, y_from + 200)
+            self.cut("via3", x, y_from, 200)
+        if from_met1:
+            self.via(x, y_from)
+        if start_via:
+            self.via2(x, y_from)
+        for y in (y_to, *taps):
+            self.via2(x, y)
+            self.landings.setdefault(y, []).append(x)
+        self.box("met3", a, y1, b, y2)
+        self.met3.append((net, a, y1, b, y2, SPACE3, False))
+        return x
+
+    def keep(self, net, x1, y1, x2, y2):
+        # a mim bottom plate wants 1.2 um to any other met3
+        self.met3.append((net, x1, y1, x2, y2, 1200, True))
+
+
+class Mos:
+    """one row of fingers with a dummy at each end, the gates joined by a poly bar on the drain side"""
+
+    def __init__(self, core, x0, y0, kind, w, l, nf, flip=False, one_strap=False, short_source=False):
+        self.core, self.x0, self.y0, self.w, self.l, self.nf = core, x0, y0, w, l, nf
+        self.sign = -1 if flip else 1
+        pitch = l + SD
+        gates = nf + 2
+        self.pitch = pitch
+        self.width = (gates + 1) * SD + gates * l
+        self.columns = [k * pitch + SD / 2 for k in range(gates + 1)]
+        self.gates = [SD + i * pitch + l / 2 for i in range(gates)]
+        implant = "nsdm" if kind == "n" else "psdm"
+
+        self.rect("diff", 0, 0, self.width, w)
+        self.rect(implant, -125, -125, self.width + 125, w + 125)
+
+        # gates and bar
+        bar = (w + BAR_Y, w + BAR_Y + BAR_H)
+        for i, x in enumerate(self.gates):
+            if 1 <= i <= nf:
+                self.rect("poly", x - l / 2, -130, x + l / 2, bar[1])
+            else:
+                self.rect("poly", x - l / 2, -(PAD_Y + BAR_H), x + l / 2, w + 130)
+                self.rect("poly", x - 135, -(PAD_Y + BAR_H), x + 135, -PAD_Y)
+                self.rect("licon", x - 85, -(PAD_Y + 260), x + 85, -(PAD_Y + 90))
+                self.rect("npc", x - 185, -(PAD_Y + 360), x + 185, -(PAD_Y - 10))
+        first, last = self.gates[1], self.gates[nf]
+        self.bar_y = (bar[0] + bar[1]) / 2
+        self.rect("poly", first - 135, bar[0], last + 135, bar[1])
+        for x in self.gates[1:nf + 1]:
+            self.rect("licon", x - 85, self.bar_y - 85, x + 85, self.bar_y + 85)
+        self.rect("npc", first - 185, bar[0] - 10, last + 185, bar[1] + 10)
+        self.rect("li", first - 165, self.bar_y - 85, last + 165, self.bar_y + 85)
+        self.span_cuts("mcon", first - 85, self.bar_y, last + 85, 170, 190)
+        self.rect("met1", min(first - 145, 0), self.bar_y - 145, max(last + 145, self.width), self.bar_y + 145)
+
+        # source and drain columns
+        source_band = (150, min(w / 2 - 150, 1500))
+        drain_band = (max(w / 2 + 150, w - 1500), w - 150)
+        licons = self.places(60, w - 60, 170, 170)
+        mcons = self.places(100, w - 100, 170, 190)
+        bottom = min(licons[0] - 165, mcons[0] - 85)
+        top = max(licons[-1] + 165, mcons[-1] + 85)
+        for k, x in enumerate(self.columns):
+            outer = k in (0, 1, gates - 1, gates)
+            for y in licons:
+                self.rect("licon", x - 85, y - 85, x + 85, y + 85)
+            self.rect("li", x - 85, -(PAD_Y + 260) if outer else bottom, x + 85, top)
+            if k in (0, gates):
+                continue
+            # a drain, and a source off the rails, reaches its strap in li alone outside the strap's band;
+            # in series with a transistor's drain or a switch the li is harmless, and it keeps the metal of
+            # the two sides from running beside each other
+            kept = mcons
+            if not one_strap and k % 2 == 0:
+                kept = [y for y in mcons if y > drain_band[0] - 200]
+            elif not one_strap and short_source:
+                kept = [y for y in mcons if y < source_band[1] + 200]
+            for y in kept:
+                self.rect("mcon", x - 85, y - 85, x + 85, y + 85)
+            self.rect("met1", x - 130, kept[0] - 145, x + 130, kept[-1] + 145)
+        for a, b in ((0, 1), (gates - 1, gates)):
+            self.rect("li", self.columns[a] - 85, -(PAD_Y + 260), self.columns[b] + 85, -(PAD_Y + 90))
+
+        # straps
+        inner = (mcons[0] - 60, mcons[-1] + 60)
+        if one_strap:
+            self.source = self.drain = self.strap(range(1, gates), (150, w - 150), inner)
+        else:
+            self.source = self.strap(range(1, gates, 2), source_band, inner)
+            self.drain = self.strap(range(2, gates - 1, 2), drain_band, inner)
+
+    def places(self, lo, hi, size, space):
+        count = max(1, int((hi - lo - size) // (size + space)) + 1)
+        span = count * size + (count - 1) * space
+        start = 5 * round((lo + (hi - lo - span) / 2 + size / 2) / 5)
+        return [start + i * (size + space) for i in range(count)]
+
+    def gx(self, x):
+        return self.x0 + x
+
+    def gy(self, y):
+        return self.y0 + self.sign * y
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.core.box(layer, self.gx(x1), self.gy(y1), self.gx(x2), self.gy(y2))
+
+    def span_cuts(self, layer, x1, y, x2, size, space):
+        for x in self.places(x1, x2, size, space):
+            self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def strap(self, columns, band, inner):
+        lo, hi = max(band[0], inner[0]) + 85, min(band[1], inner[1]) - 85
+        columns = list(columns)
+        for k in columns:
+            x = self.columns[k]
+            for y in self.places(lo, hi, 150, 170):
+                self.rect("via", x - 75, y - 75, x + 75, y + 75)
+                self.rect("met1", x - 130, y - 160, x + 130, y + 160)
+        x1, x2 = self.columns[columns[0]] - 130, self.columns[columns[-1]] + 130
+        self.rect("met2", x1, band[0], x2, band[1])
+        return (self.gx(x1), self.gx(x2), self.gy((band[0] + band[1]) / 2), self.gy(band[0]), self.gy(band[1]))
+
+    @property
+    def gate(self):
+        return (self.gx(130), self.gx(self.width - 130), self.gy(self.bar_y))
+
+    @property
+    def extent(self):
+        return (self.gx(-300), self.gx(self.width + 300))
+
+
+class ResistorUnit:
+    """res_high_po, 1.41 um by 3.15 um, heads up and down"""
+
+    W = 1410
+    BODY = 3150
+
+    def __init__(self, core, x, y, width=W, body=BODY):
+        half_w, half_l = width / 2, body / 2 + 2080
+        self.core, self.x, self.y = core, x, y
+        core.box("poly", x - half_w, y - half_l, x + half_w, y + half_l)
+        core.box("resistor", x - half_w, y - body / 2, x + half_w, y + body / 2)
+        slots = [(-450, -260), (260, 450)] if width > 1000 else [(-95, 95)]
+        mcon_x = [-540, -180, 180, 540] if width > 1000 else [0]
+        self.heads = []
+        for s in (1, -1):
+            inner, outer = y + s * body / 2, y + s * (half_l - 30)
+            for a, b in slots:
+                core.box("licon", x + a, inner, x + b, inner + s * 2000)
+            core.box("li", x - half_w, inner - s * 80, x + half_w, y + s * half_l)
+            for mx in mcon_x:
+                for j in range(6):
+                    my = inner + s * (95 + j * 360)
+                    core.cut("mcon", x + mx, my, 170)
+            m1 = max(half_w - 50, 130)
+            core.box("met1", x - m1, inner - s * 55, x + m1, outer)
+            self.heads.append(outer)
+        self.top, self.bottom = self.heads
+
+
+def resistor_area(core, x1, y1, x2, y2):
+    core.box("rpm", x1 - 905, y1 - 200, x2 + 905, y2 + 200)
+    core.box("psdm", x1 - 905, y1 - 200, x2 + 905, y2 + 200)
+    core.box("npc", x1 - 800, y1 - 95, x2 + 800, y2 + 95)
+
+
+class Mim:
+    """cap_mim_m3_1 with its top plate on met4; the bottom plate is the met3 under it"""
+
+    def __init__(self, core, x, y, side):
+        self.x1, self.y1, self.x2, self.y2 = x, y, x + side, y + side
+        core.box("capm", x, y, x + side, y + side)
+        core.box("met4", x + 195, y + 195, x + side - 195, y + side - 195)
+        core.cuts("via3", x + 300, y + 300, x + side - 300, y + side - 300, 200, 200)
+
+
+def tap_strip(core, kind, x1, y1, x2, y2):
+    # a substrate or well tap joined to a met2 rail on top of it
+    implant = "psdm" if kind == "p" else "nsdm"
+    core.box("tap", x1, y1, x2, y2)
+    core.box(implant, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    yc = (y1 + y2) / 2
+    core.cuts("licon", x1 + 100, y1 + 120, x2 - 100, y2 - 120, 170, 170)
+    core.box("li", x1, y1, x2, y2)
+    core.cuts("mcon", x1 + 100, y1 + 100, x2 - 100, y2 - 100, 170, 190)
+    core.box("met1", x1, y1, x2, y2)
+    core.cuts("via", x1 + 200, yc - 75, x2 - 200, yc + 75, 150, 170)
+    core.box("met2", x1, y1, x2, y2)
+
+
+
+
+def interleave(counts):
+    # spread each kind evenly along the half array, by the fractional position of each unit
+    order = sorted(((i + 0.5) / n, kind) for kind, n in counts.items() for i in range(n))
+    return [kind for _, kind in order]
+
+
+def draw():
+    core = Core()
+
+    # bands, bottom to top
+    nmos_y = 0
+    # each signal line runs between quiet ones
+    channel = ["pd", "in", "g1", "vbnl", "n1", "g2", "pre", "n2", "vbp3", "y", "vyp", "vbp1", "vbp2", "preb"]
+    bus = {net: nmos_y + 4300 + i * BUS_PITCH for i, net in enumerate(channel)}
+    pmos_y = bus[channel[-1]] + 2500
+    rail_vss = (nmos_y - 1500, nmos_y - 900)
+    tap_nmos = (nmos_y + 3100, nmos_y + 3700)
+    tap_pmos = (pmos_y - 1700, pmos_y - 1100)
+    rail_vdd = (pmos_y + 16000 + 1200, pmos_y + 16000 + 1800)
+
+    # nmos row
+    nmos = {}
+    x = 2000
+    for name, nf, l in (("mls", 6, 150), ("m3", 14, 500), ("m2", 18, 150), ("m1", 74, 150), ("mpd", 2, 150),
+                        ("mhold", 8, 150), ("mpre1", 12, 150), ("mpre2", 8, 150), ("mpre4", 4, 150)):
+        nmos[name] = Mos(core, x, nmos_y, "n", 2000, l, nf, short_source=name not in ("m1", "m2", "m3", "mpd"))
+        x += nmos[name].width + 1000
+    right = x
+
+    # pmos row, mp1 centred over m1
+    m1 = nmos["m1"]
+    rows = (("mpre5", 4000, 150, 4), ("mp3", 4000, 180, 20), ("mp2", 4000, 180, 18), ("mp1", 16000, 180, 74),
+            ("mholdp", 4000, 150, 8), ("mpre1p", 2000, 150, 32), ("mpre3", 4000, 150, 8))
+    widths = [(nf + 3) * SD + (nf + 2) * l for _, _, l, nf in rows]
+    x = m1.x0 + m1.width / 2 - (sum(widths[:3]) + 3000 + widths[3] / 2)
+    pmos = {}
+    for (name, w, l, nf), width in zip(rows, widths):
+        pmos[name] = Mos(core, x, pmos_y + w, "p", w, l, nf, flip=True, short_source=name not in ("mp1", "mp2", "mp3"))
+        x += width + 1000
+    left = min(0, pmos["mpre5"].x0 - 2000)
+    right = max(right, x) + 1000
+
+    # taps around the stages
+    for y1, y2 in (rail_vss, tap_nmos):
+        tap_strip(core, "p", left, y1, right, y2)
+    for y1, y2 in (tap_pmos, rail_vdd):
+        tap_strip(core, "n", left, y1, right, y2)
+    for x1 in (left, right - 600):
+        tap_strip(core, "p", x1, rail_vss[1], x1 + 600, tap_nmos[0])
+        tap_strip(core, "n", x1, tap_pmos[1], x1 + 600, rail_vdd[0])
+
+    # gate line bypass, stacked over the pmos row
+    # an n tap above each capacitor keeps every p diffusion within the latch-up distance of one
+    bypass = []
+    below = rail_vdd[1]
+    for net in ("vbp1", "vbp2", "vbp3"):
+        device = Mos(core, left + 1000, below + 1200, "p", 20000, 4000, 12, one_strap=True)
+        bypass.append((net, device, below))
+        below = device.gy(20000 + BAR_Y + BAR_H + 1000)
+        tap_strip(core, "n", left, below - 600, device.gx(device.width + 300), below)
+    core.box("met2", left, rail_vdd[0], left + 600, below)
+    y = below + 600
+    bypass_right = left + 1000 + bypass[0][1].width
+    core.box("nwell", left - 300, tap_pmos[0] - 300, right + 300, rail_vdd[1] + 300)
+    core.box("nwell", left - 300, rail_vdd[1], bypass_right + 600, y)
+
+    # resistor array under the nmos row
+    array_bus = {net: rail_vss[0] - 650 - i * BUS_PITCH for i, net in enumerate(("sls", "in", "n2", "n1"))}
+    array_y = array_bus["n1"] - 200 - 500 - 3625
+    low_bus = {net: array_y - 4425 - i * BUS_PITCH for i, net in enumerate(("y", "vret1", "vret2"))}
+    half = interleave({"r1": 6, "r2": 5, "rf": 1, "rls": 1})
+    kinds = ["dummy"] + half + ["rls"] + half[::-1] + ["dummy"]
+    units = []
+    for kind in kinds:
+        units += [kind, kind] if kind == "rls" else [kind]
+    array_x = left + 3000
+    xs = [array_x + i * 2000 for i in range(len(units))]
+    gate_x = xs[-1] + 2000
+    gate_y = array_y - 2500
+    resistor_area(core, xs[0], min(array_y - 3655, gate_y - 10330), gate_x + 2000, max(array_y + 3655, gate_y + 7330))
+    for net, y in {**array_bus, **low_bus}.items():
+        core.box("met2", xs[0] - 1000, y - BUS_H / 2, xs[-1] + 1000, y + BUS_H / 2)
+    ends = {"r1": ("n1", "vret1"), "r2": ("n2", "vret2"), "rf": ("in", "y")}
+    pair = []
+    for kind, x in zip(units, xs):
+        unit = ResistorUnit(core, x, array_y)
+        if kind == "dummy":
+            core.box("met1", x - 655, unit.bottom, x + 655, unit.top)
+            core.box("met1", x - 130, unit.top, x + 130, rail_vss[1])
+            continue
+        if kind == "rls":
+            pair.append(x)
+            if len(pair) == 2:
+                core.box("met1", pair[0] - 655, unit.bottom, pair[1] + 655, array_y - 1520)
+                core.box("met1", pair[1] - 130, unit.top, pair[1] + 130, rail_vss[1])
+                core.box("met1", pair[0] - 130, unit.top, pair[0] + 130, array_bus["sls"] + 160)
+                core.via(pair[0], array_bus["sls"])
+                pair = []
+            continue
+        high, low = ends[kind]
+        core.box("met1", x - 130, unit.top, x + 130, array_bus[high] + 160)
+        core.via(x, array_bus[high])
+        core.box("met1", x - 130, low_bus[low] - 160, x + 130, unit.bottom)
+        core.via(x, low_bus[low])
+
+    # bias resistors rg1 and rg2 beside the array
+    gates = {}
+    for name, x, y in (("rg1", gate_x, gate_y), ("rg2", gate_x + 2000, gate_y - 3000)):
+        gates[name] = (x, ResistorUnit(core, x, y, width=350, body=10500))
+
+    # wiring
+    def strap_riser(net, strap, y_to, count=1, **options):
+        x1, x2, yc = strap[0] + 200, strap[1] - 200, strap[2]
+        if x1 > x2:
+            x1 = x2 = (strap[0] + strap[1]) / 2
+        step = (x2 - x1) / count
+        for i in range(count):
+            core.riser(net, (x1 + i * step, x1 + (i + 1) * step), yc, y_to, **options)
+
+    def gate_riser(net, device, y_to, count=1, margin=0):
+        x1, x2, yc = device.gate
+        step = (x2 - x1 - 2 * margin) / count
+        for i in range(count):
+            core.riser(net, (x1 + margin + i * step, x1 + margin + (i + 1) * step), yc, y_to, from_met1=True)
+
+    def stub(strap, y):
+        core.box("met2", strap[0], min(strap[3], strap[4], y), strap[1], max(strap[3], strap[4], y))
+
+    mp1 = pmos["mp1"]
+    lo, hi = max(m1.drain[0], mp1.drain[0]) + 200, min(m1.drain[1], mp1.drain[1]) - 200
+    step = (hi - lo) / 6
+    for i in range(6):
+        core.riser("n1", (lo + i * step, lo + (i + 1) * step), m1.drain[2], mp1.drain[2], taps=(bus["n1"],))
+    gate_riser("in", m1, bus["in"], count=3)
+    gate_riser("g1", mp1, bus["g1"], count=3)
+
+    nmos_nets = {"m1": (None, None, "vss"), "m2": ("n2", "n1", "vss"), "m3": ("y", "n2", "vss"),
+                 "mls": ("in", "vbnl", "sls"), "mpd": ("y", "pd", "vss"), "mhold": ("y", "pre", "vyp"),
+                 "mpre1": ("in", "pre", "n1"), "mpre2": ("g1", "pre", "vbp1"), "mpre4": ("g2", "pre", "vbp2")}
+    pmos_nets = {"mp1": (None, None, "vdd"), "mp2": ("n2", "g2", "vdd"), "mp3": ("y", "vbp3", "vdd"),
+                 "mholdp": ("y", "preb", "vyp"), "mpre1p": ("in", "preb", "n1"), "mpre3": ("g1", "preb", "vbp1"),
+                 "mpre5": ("g2", "preb", "vbp2")}
+    for devices, nets, rail in ((nmos, nmos_nets, rail_vss), (pmos, pmos_nets, rail_vdd)):
+        for name, (drain, gate, source) in nets.items():
+            device = devices[name]
+            if drain:
+                strap_riser(drain, device.drain, bus[drain], count=2 if device.nf > 12 else 1)
+                gate_riser(gate, device, bus[gate])
+            if source in ("vss", "vdd"):
+                stub(device.source, rail[1] if source == "vss" else rail[0])
+            elif source == "sls":
+                strap_riser(source, device.source, array_bus["sls"])
+            else:
+                strap_riser(source, device.source, bus[source])
+
+    for net, device, below in bypass:
+        stub(device.source, below)
+        gate_riser(net, device, bus[net], margin=device.width / 3)
+
+    for net, y in array_bus.items():
+        if net != "sls":
+            core.riser(net, (xs[0], xs[-1]), y, bus[net])
+    core.riser("y", (xs[0], xs[-1]), low_bus["y"], bus["y"])
+    for name, top, low in (("rg1", "g1", "vbp1"), ("rg2", "g2", "vbp2")):
+        x, unit = gates[name]
+        for net, y in ((top, unit.top - 400), (low, unit.bottom + 400)):
+            core.riser(net, (gate_x + 3500, gate_x + 20000), y, bus[net], jog=x)
+
+    # capacitors
+    def capacitor(x, y, side, top, bottom, x_range, plate=None, skirt=200):
+        cap = Mim(core, x, y, side)
+        if plate is None:
+            plate = (x - skirt, y - 200, x + side + skirt, y + side + 200)
+            core.box("met3", *plate)
+            core.keep(bottom, *plate)
+        tx, land = x + side / 2, plate[1] - 1700
+        core.box("met4", tx - 200, land - 200, tx + 200, y + 400)
+        core.riser(top, x_range, land, bus[top], start_via=False, jog4=tx)
+        inside = (max(x_range[0], plate[0] + 200), min(x_range[1], plate[2] - 200))
+        core.riser(bottom, inside, plate[1], bus[bottom] if bottom in bus else tap_nmos[0] + 300, start_via=False)
+        return cap
+
+    cc1_x, cc1_y = bypass_right + 2500, rail_vdd[1] + 2500
+    plate = (cc1_x - 200, cc1_y - 200, cc1_x + 31800, cc1_y + 2 * 31600 + 1500 + 200)
+    core.box("met3", *plate)
+    core.keep("g1", *plate)
+    capacitor(cc1_x, cc1_y, 31600, "in", "g1", (cc1_x, cc1_x + 31600), plate=plate)
+    Mim(core, cc1_x, cc1_y + 31600 + 1500, 31600)
+    core.box("met4", cc1_x + 1000, cc1_y + 31000, cc1_x + 1400, cc1_y + 31600 + 2000)
+
+    row_y = max(y, plate[3]) + 2500
+    x = left + 1500
+    for side, top, bottom in ((12000, "y", "in"), (22400, "n1", "g2"), (31600, "vbnl", "vss")):
+        end = x + side + 1500 if bottom != "vss" else cc1_x - 1000
+        capacitor(x, row_y, side, top, bottom, (x - 1500, end), skirt=300)
+        x += side + 3000
+
+    # channel lines, each as long as its landings
+    for net, y in bus.items():
+        x1, x2 = min(core.landings[y]) - 200, max(core.landings[y]) + 200
+        core.box("met2", x1, y - BUS_H / 2, x2, y + BUS_H / 2)
+        if net not in ("g1", "g2"):
+            core.label("met2", net, x1 + 200, y)
+    for net in ("vret1", "vret2"):
+        core.label("met2", net, xs[0] - 700, low_bus[net])
+    core.label("met2", "vss", left + 300, sum(rail_vss) / 2)
+    core.label("met2", "vdd", left + 300, sum(rail_vdd) / 2)
+    return core
+
+
+if __name__ == "__main__":
+    path = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draw().layout.write(str(path))
