@@ -1,11 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 VENV := .venv
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise wake rewake upset supply startup compression range
 CROSSINGS := ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply
 
-.PHONY: all venv typical test check review blocks results crossings clean
+.PHONY: all venv typical test gds check layout-picture review blocks results crossings clean
 
 all: typical
 
@@ -23,8 +24,15 @@ typical: venv
 test: venv
 	$(VENV)/bin/python -m pytest tests -q
 
-check: test
+gds:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/lna_core.py
+
+check: test gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+layout-picture: gds
+	$(PYTHON_EXE) layout/picture.py build/gds/lna_core.gds
 
 review: venv
 	@for bench in op loop contributions wake_high; do signoff sim benches/review/review.toml $$bench --corner tt || exit 1; done

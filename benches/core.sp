@@ -1,0 +1,36 @@
+lna_core gain from in to y at 500 MHz, among its neighbours as transistors
+.include ../cir/lna_ref.spice
+.include ../cir/lna_bias.spice
+.include ../cir/lna_range.spice
+.include ../cir/lna_buffer.spice
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 50
+vlow range 0 0
+rlow range low_gain 50
+
+xref vdd 0 pd iref lna_ref
+xbias vdd 0 en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret0 vret1 vret2 vyp lg lgb lna_bias
+xdut vdd 0 in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lna_core
+
+* the range shunts stay in the deck, switched off, because their switches load in, n1 and n2 as in the amplifier
+xrange vdd 0 in n1 n2 vret0 vret1 vret2 lg lgb lna_range
+xbuffer vdd 0 y n2 out vbnb lna_buffer
+
+* bench coupling
+vsrc emf 0 dc 0 ac 1
+rsrc emf p1 50
+cin p1 in 100p
+cout out load 1n
+rload load 0 50
+
+.control
+ac lin 1 500meg 500meg
+let gain = v(y) / v(in)
+let gain_in_y_db = db(gain)
+let buffer_db = db(v(load) / v(y))
+echo "gain_in_y_db = $&gain_in_y_db"
+echo "buffer_db = $&buffer_db"
+.endc
+.end

@@ -82,12 +82,14 @@ The netlists are hand-written, with the reason for each size beside the device. 
 
 ## Building and checking
 
-The project needs ngspice, the SKY130 kit under PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
+The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 3 with venv, a Python with KLayout's klayout module (PYTHON_EXE, by default /opt/eda/bin/python), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
 | `make` | makes the virtual environment (.venv) and runs every bench of the whole amplifier at tt |
-| `make check` | runs the measurement tests with pytest, then `signoff run` on every configuration in signoff/ |
+| `make gds` | draws the core into build/gds/lna_core.gds with layout/lna_core.py |
+| `make check` | runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in signoff/ |
+| `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
 | `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, noise contributions, wake from a forced high state |
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff |
 | `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff |
@@ -109,7 +111,10 @@ In a fresh clone `make venv` must come first, because the benches' posts run in 
 | supply | benches/supply.sp | idd_on_ma and idd_on_low_ma in the two ranges, and the off current 1, 10 and 100 us after en falls |
 | startup | benches/startup.sp | ref_start_ns from a zero-current state, with iref_ua beside it |
 | compression | benches/compression.sp | ip1db_dbm and ip1db_low_dbm, the input P1dB of a 500 MHz tone stepped upward from -50 dBm in the high and the low range, with the small-signal gain of each |
+| core | benches/core.sp | gain_in_y_db, the gain from in to y at 500 MHz, and buffer_db, the buffer's gain from y into 50 ohm |
 | range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
+
+signoff/lna_core.toml holds the drawn core alone, with Magic's and KLayout's DRC, netgen's LVS against cir/lna_core.spice, extraction of capacitance only, the core's area, and one row from the core bench. That bench holds lna_core among its bias, range shunts and buffer as transistors, in the high range, fed through 100 pF from a 50 ohm source. Its row, core_gain, asks of the gain from in to y what an S21 of 14 dB at every corner needs (ibawave architecture, Gain and match) once the buffer's loss from y into 50 ohm is added, and gives its reason in the configuration.
 
 The compression bench steps the tone inside one transient for each range, because a fresh start at each level would measure the 1 nF's recovery instead of the compression.
 
