@@ -107,7 +107,6 @@ class Mos:
         self.sign = -1 if flip else 1
         pitch = l + SD
         gates = nf + 2
-        self.pitch = pitch
         self.width = (gates + 1) * SD + gates * l
         self.columns = [k * pitch + SD / 2 for k in range(gates + 1)]
         self.gates = [SD + i * pitch + l / 2 for i in range(gates)]
@@ -207,10 +206,6 @@ class Mos:
     def gate(self):
         return (self.gx(130), self.gx(self.width - 130), self.gy(self.bar_y))
 
-    @property
-    def extent(self):
-        return (self.gx(-300), self.gx(self.width + 300))
-
 
 class ResistorUnit:
     """res_high_po, 1.41 um by 3.15 um, heads up and down"""
@@ -220,7 +215,6 @@ class ResistorUnit:
 
     def __init__(self, core, x, y, width=W, body=BODY):
         half_w, half_l = width / 2, body / 2 + 2080
-        self.core, self.x, self.y = core, x, y
         core.box("poly", x - half_w, y - half_l, x + half_w, y + half_l)
         core.box("resistor", x - half_w, y - body / 2, x + half_w, y + body / 2)
         slots = [(-450, -260), (260, 450)] if width > 1000 else [(-95, 95)]
@@ -251,7 +245,6 @@ class Mim:
     """cap_mim_m3_1 with its top plate on met4; the bottom plate is the met3 under it"""
 
     def __init__(self, core, x, y, side):
-        self.x1, self.y1, self.x2, self.y2 = x, y, x + side, y + side
         core.box("capm", x, y, x + side, y + side)
         core.box("met4", x + 195, y + 195, x + side - 195, y + side - 195)
         core.cuts("via3", x + 300, y + 300, x + side - 300, y + side - 300, 200, 200)
@@ -269,8 +262,6 @@ def tap_strip(core, kind, x1, y1, x2, y2):
     core.box("met1", x1, y1, x2, y2)
     core.cuts("via", x1 + 200, yc - 75, x2 - 200, yc + 75, 150, 170)
     core.box("met2", x1, y1, x2, y2)
-
-
 
 
 def interleave(counts):
@@ -443,7 +434,7 @@ def draw():
 
     # capacitors
     def capacitor(x, y, side, top, bottom, x_range, plate=None, skirt=200):
-        cap = Mim(core, x, y, side)
+        Mim(core, x, y, side)
         if plate is None:
             plate = (x - skirt, y - 200, x + side + skirt, y + side + 200)
             core.box("met3", *plate)
@@ -453,7 +444,6 @@ def draw():
         core.riser(top, x_range, land, bus[top], start_via=False, jog4=tx)
         inside = (max(x_range[0], plate[0] + 200), min(x_range[1], plate[2] - 200))
         core.riser(bottom, inside, plate[1], bus[bottom] if bottom in bus else tap_nmos[0] + 300, start_via=False)
-        return cap
 
     cc1_x, cc1_y = bypass_right + 2500, rail_vdd[1] + 2500
     plate = (cc1_x - 200, cc1_y - 200, cc1_x + 31800, cc1_y + 2 * 31600 + 1500 + 200)
