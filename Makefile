@@ -44,6 +44,7 @@ results: venv
 	$(VENV)/bin/python -m ibawave.results --into README.md results build/signoff/ibawave/spec/values.csv
 	signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0 --out build/signoff/low_range
 	$(VENV)/bin/python -m ibawave.results --into README.md low_range build/signoff/low_range/spec/values.csv tt ff
+	$(VENV)/bin/python -m ibawave.wiring --into doc/lna_core.md build/signoff/lna_core/netlists/lna_core.spice
 
 # a row missed at a crossing makes signoff sim exit non-zero; the table records it, so make carries on
 crossings: venv

@@ -46,7 +46,7 @@ xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 p
 * feedback and level shift
 xrfa y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ rf, two load units in parallel, 500 ohm, with a loop gain near 12 sets the input match
 xrfb y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xcf y in sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.13 pF across rf gives the loop phase lead above the band, which keeps k above 3 at every corner and takes up the inductive input admittance at 900 MHz
+xcf y in sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.29 pF across rf gives the loop its phase lead above the band; the drawn core's wiring on n1, n2 and y needs more than the 0.13 pF that the schematic alone did
 xmls in vbnl sls vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ six units over two thirds of a load unit copy the master's one unit over four, so y sits about 0.18 V above in
 xrlsa1 sls rlsa vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ three pairs of units in parallel; the degeneration keeps the sink's noise at the input small
 xrlsa2 rlsa vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -73,5 +73,4 @@ xmpre2 g1 pre vbp1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 p
 xmpre3 g1 preb vbp1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ g1 starts at vdd, where the nmos alone is off
 xmpre4 g2 pre vbp2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ shorts rg2 during pre, so g2 follows vbp2 while n1 moves
 xmpre5 g2 preb vbp2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
-
 .ends lna_core

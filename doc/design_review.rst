@@ -6,7 +6,8 @@ three further cases. Each row gives the failing case, its severity, the fix take
 reason for none) and the bench or run that covers it. Rows R1 to R11 are from the first review;
 rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circuit was simulated. Rows S1 to S8 are from the review of
 the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
-in the README.
+in the README. Rows L1 to L8 were met while the core was drawn; their figures are from runs on
+intermediate drawings, except where a row of the sign-off run is named.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +193,57 @@ in the README.
      - serious
      - Switched shunts from in, n1 and n2 to their return replicas, RF unchanged. Met at tt and ff; at ss the mid-rail transmission gates do not conduct and the rows are listed.
      - range and compression benches (own rows); doc/attempts/range.md
+   * - L1
+     - The first drawing, with the schematic's 0.13 pF feedback capacitor, gave S11 of -8.75 dB at
+       900 MHz at tt, over its -9 dB limit: the extracted wiring on n1, n2 and y slowed the loop.
+     - serious
+     - L2 and L3 in the layout, then the feedback capacitor raised to 0.29 pF in the circuit. S11 at
+       ss is -10.2 dB and S21 from 100 to 900 MHz at least 14.5 dB.
+     - sparam at every corner on the extracted core (rows s11_band, s21_band)
+   * - L2
+     - MP1's drains and sources ran side by side in metal 1 along its 16 um fingers. An extraction of
+       MP1 alone gave 240 fF from its drain to vdd, and n1 carried 320 fF of wiring in all.
+     - serious
+     - Drains, and the sources of switches, reach their met2 straps in li outside the strap's band,
+       and the straps sit at the ends of the fingers. n1 now carries 120 fF to vdd.
+     - wiring table in doc/lna_core.md
+   * - L3
+     - The channel lines ran the whole width of the core side by side, so n1 coupled 22 fF to n2 and
+       in 15 fF to n2.
+     - minor
+     - Each signal line runs between quiet lines at a 1 um pitch and only as far as its landings.
+       S11 at ss went from -8.8 to -9.5 dB at 900 MHz before the capacitor change of L1.
+     - wiring table in doc/lna_core.md
+   * - L4
+     - LVS: a full-width met2 stub from each bypass capacitor's strap crossed the gate landing of the
+       capacitor below it, so vbp1 and vbp2 were shorted to vdd.
+     - serious
+     - Each capacitor's strap lands on the n tap strip just below it.
+     - lvs of signoff/lna_core.toml
+   * - L5
+     - LVS: the n tap strips between the bypass capacitors reached vdd only through the well.
+     - serious
+     - A met2 bar joins them to the vdd rail.
+     - lvs of signoff/lna_core.toml
+   * - L6
+     - DRC: the 20 um fingers of the upper bypass capacitors left p diffusion more than 15 um from a
+       well tap (Magic's LU.3).
+     - minor
+     - An n tap strip above each bypass capacitor.
+     - drc of signoff/lna_core.toml
+   * - L7
+     - DRC: risers came within 1.2 um of a MIM bottom plate of another net (capm.2b, and Magic's
+       capm.11 at 1.34 um from the capacitor itself), and the feedback capacitor's widened plate
+       reached the next one.
+     - minor
+     - The riser search keeps 1.2 um from other nets' plates, and the feedback capacitor's plate has
+       its usual 0.3 um skirt.
+     - drc of signoff/lna_core.toml
+   * - L8
+     - DRC: drawing slips in the script. Cuts of the tap rings overlapped at the corners, risers of one
+       net overlapped into longer via2 cuts, an unrounded riser position gave off-grid vertices, and
+       a met4 jog was drawn the wrong way and missed its via3.
+     - minor
+     - Ring sides stop at the strips they join, riser positions are on a 10 nm grid and keep their
+       spacing from risers of their own net, and jogs are drawn from the lesser coordinate.
+     - drc of signoff/lna_core.toml

@@ -208,7 +208,7 @@ class Mos:
 
 
 class ResistorUnit:
-    """res_high_po, 1.41 um by 3.15 um, heads up and down"""
+    """a res_high_po unit standing upright with a head at each end, 1.41 by 3.15 um unless told"""
 
     W = 1410
     BODY = 3150

@@ -13,7 +13,7 @@ ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as 
 
 ## Results
 
-The tables below are written from the runs named above each one by `make results` (ibawave.results), which picks the worst corner of each row. Every figure is from the schematic with every block as transistors; the core is not drawn yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
+The tables below are written from the runs named above each one by `make results` (ibawave.results), which picks the worst corner of each row. Every figure is from the whole amplifier with lna_core extracted from its drawn layout (capacitance only) and the other four blocks as schematic transistors. The run's values.csv marks each row "schematic", because four blocks are not drawn; the core in each run's cells.spice is the extracted one. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
 
 From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 
@@ -54,7 +54,7 @@ At ss the low range does not switch in, so the range bench fails there and the s
 | Tone settled after a low_gain edge | 12.3 ns | 11.5 ns |
 <!-- end low_range -->
 
-Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of its mean and S21 at 500 MHz a sigma of 0.24 dB, and S21 from 100 to 900 MHz stays between 16.9 and 17.7 dB. The S21 spread across the corners at 500 MHz is 0.33 dB. The 4 dB noise figure stretch at tt is missed (4.16 dB). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, and the behavioural model with its agreement row and IIP3, which is not built yet. The crossings of the specification's ranges are recorded in doc/crossings.md.
+Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of its mean and S21 at 500 MHz a sigma of 0.25 dB, and the lowest S21 from 100 to 900 MHz lies between 14.9 and 15.7 dB across the samples. The S21 spread across the corners at 500 MHz is 0.41 dB. The 4 dB noise figure stretch at tt is missed (4.34 dB). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, and the behavioural model with its agreement row and IIP3, which is not built yet. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ## Pins
 
@@ -71,14 +71,14 @@ Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of it
 
 | Block | File | Function |
 |---|---|---|
-| lna_core | cir/lna_core.spice | three DC-coupled common-source stages with PMOS transconductors in stages 1 and 2, RF and Cf feedback, level-shift sink, gate-line bypass, sleep, pre and y hold switches |
+| lna_core | cir/lna_core.spice, drawn by layout/lna_core.py | three DC-coupled common-source stages with PMOS transconductors in stages 1 and 2, RF and Cf feedback, level-shift sink, gate-line bypass, sleep, pre and y hold switches |
 | lna_range | cir/lna_range.spice | the low range's switched shunts from in, n1 and n2 to their return replicas |
 | lna_buffer | cir/lna_buffer.spice | NMOS source follower in an isolated p-well, sink driven in antiphase from n2, sleep divider |
 | lna_ref | cir/lna_ref.spice | cascoded constant-gm beta multiplier with start-up |
 | lna_bias | cir/lna_bias.spice | enable buffer, pre pulse timer, mirrors, line filter, return and y replicas with their pre boosts, range select, power-down switches |
 | ibawave | cir/ibawave.spice | the five blocks wired to the pins |
 
-The netlists are hand-written, with the reason for each size beside the device. doc/ holds a note on each block, the design review table, the record of design failures and the attempts on rows that took several.
+The netlists are hand-written, with the reason for each size beside the device. lna_core is drawn by a klayout.db script; its floorplan, matching and extracted wiring are in doc/lna_core.md. doc/ holds a note on each block, the design review table, the record of design failures and the attempts on rows that took several.
 
 ## Building and checking
 
@@ -92,7 +92,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
 | `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, noise contributions, wake from a forced high state |
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff |
-| `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff |
+| `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 
 `make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 3 minutes on this 8-core machine (`signoff run` alone 3 minutes 15 seconds in the run above).
