@@ -20,17 +20,17 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 <!-- results -->
 | Figure | tt | Worst corner |
 |---|---|---|
-| S21, 100 to 900 MHz, high range | 17.5 dB | 17.2 dB (ss) |
-| S11, 100 to 900 MHz, high range | -14 dB | -13.1 dB (ss) |
-| Rollett K, 10 MHz to 10 GHz | 3.63 | 3.51 (ss) |
-| abs(Delta), 10 MHz to 10 GHz | 0.261 | 0.325 (ss) |
-| Noise figure, 200 to 900 MHz | 4.16 dB | 4.47 dB (ff) |
-| Gain of a -30 dBm tone at 500 MHz, transient | 17.6 dB | 17.3 dB (ff) |
-| Wake-up to within 0.5 dB | 130 ns | 216 ns (ss) |
-| Wake-up after a 90 ns sleep | 118 ns | 176 ns (ss) |
-| Tone gain after a 0.6 V step at the input | 17.6 dB | 17.3 dB (ff) |
-| Input P1dB at 500 MHz, high range | -21.9 dBm | -24.8 dBm (ss) |
-| Input P1dB at 500 MHz, low range | -15 dBm | -25 dBm (ss) |
+| S21, 100 to 900 MHz, high range | 15.4 dB | 14.5 dB (ss) |
+| S11, 100 to 900 MHz, high range | -13.3 dB | -10.2 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | 5.17 | 5 (ss) |
+| abs(Delta), 10 MHz to 10 GHz | 0.282 | 0.333 (ss) |
+| Noise figure, 200 to 900 MHz | 4.34 dB | 4.54 dB (ff) |
+| Gain of a -30 dBm tone at 500 MHz, transient | 16.7 dB | 16.2 dB (ss) |
+| Wake-up to within 0.5 dB | 134 ns | 223 ns (ss) |
+| Wake-up after a 90 ns sleep | 120 ns | 185 ns (ss) |
+| Tone gain after a 0.6 V step at the input | 16.7 dB | 16.2 dB (ss) |
+| Input P1dB at 500 MHz, high range | -21.9 dBm | -24.5 dBm (ss) |
+| Input P1dB at 500 MHz, low range | -14.9 dBm | -24.8 dBm (ss) |
 | S21 step between the ranges at 500 MHz | not measured | |
 | S11, 100 to 900 MHz, low range | not measured | |
 | Rollett K, low range | not measured | |
@@ -39,7 +39,7 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 | Active supply current, high range | 11.6 mA | 11.6 mA (tt) |
 | Active supply current, low range | 11.6 mA | 11.6 mA (tt) |
 | Power-down supply current, ff and 85 C | | 1.07 uA (ff) |
-| Reference start from zero current | 99 ns | 140 ns (ss) |
+| Reference start from zero current | 99.5 ns | 141 ns (ss) |
 <!-- end results -->
 
 At ss the low range does not switch in, so the range bench fails there and the sign-off run records no range figure at any corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
@@ -47,14 +47,16 @@ At ss the low range does not switch in, so the range bench fails there and the s
 <!-- low_range -->
 | Figure | tt | ff |
 |---|---|---|
-| S21 step between the ranges at 500 MHz | 10.6 dB | 13.1 dB |
-| S11, 100 to 900 MHz, low range | -13.6 dB | -11.1 dB |
-| Rollett K, low range | 20.4 | 23.5 |
-| abs(Delta), low range | 0.253 | 0.288 |
-| Tone settled after a low_gain edge | 12.3 ns | 11.5 ns |
+| S21 step between the ranges at 500 MHz | 10.8 dB | 13.3 dB |
+| S11, 100 to 900 MHz, low range | -12.6 dB | -10.6 dB |
+| Rollett K, low range | 17 | 19.8 |
+| abs(Delta), low range | 0.275 | 0.287 |
+| Tone settled after a low_gain edge | 12.4 ns | 11.5 ns |
 <!-- end low_range -->
 
 Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of its mean and S21 at 500 MHz a sigma of 0.25 dB, and the lowest S21 from 100 to 900 MHz lies between 14.9 and 15.7 dB across the samples. The S21 spread across the corners at 500 MHz is 0.41 dB. The 4 dB noise figure stretch at tt is missed (4.34 dB). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, and the behavioural model with its agreement row and IIP3, which is not built yet. The crossings of the specification's ranges are recorded in doc/crossings.md.
+
+From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 15815 um2, the gain from in to y at 500 MHz on its extracted netlist is 19.2 dB at tt, 19.5 dB at ss and 18.3 dB at ff against the 18 dB of row core_gain, and the layout fault is caught by lvs.
 
 ## Pins
 
