@@ -45,6 +45,7 @@ results: venv
 	signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0 --out build/signoff/low_range
 	$(VENV)/bin/python -m ibawave.results --into README.md low_range build/signoff/low_range/spec/values.csv tt ff
 	$(VENV)/bin/python -m ibawave.wiring --into doc/lna_core.md build/signoff/lna_core/netlists/lna_core.spice
+	$(VENV)/bin/python -m ibawave.characterise --record build/signoff/ibawave doc/model.md
 
 # a row missed at a crossing makes signoff sim exit non-zero; the table records it, so make carries on
 crossings: venv
