@@ -114,6 +114,7 @@ In a fresh clone `make venv` must come first, because the benches' posts run in 
 | startup | benches/startup.sp | ref_start_ns from a zero-current state, with iref_ua beside it |
 | compression | benches/compression.sp | ip1db_dbm and ip1db_low_dbm, the input P1dB of a 500 MHz tone stepped upward from -50 dBm in the high and the low range, with the small-signal gain of each |
 | core | benches/core.sp | gain_in_y_db, the gain from in to y at 500 MHz, and buffer_db, the buffer's gain from y into 50 ohm |
+| model | ibawave.characterise (a command bench) | s21_error_db, the size of the difference between the chain model's S21 at 500 MHz and the whole chain's on transistors, iip3_dbm from the model with tones at 500 and 510 MHz, and the model's S21, S11, noise figure and P1dB in both ranges with its named core parameters (doc/model.md) |
 | range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
 
 signoff/lna_core.toml holds the drawn core alone, with Magic's and KLayout's DRC, netgen's LVS against cir/lna_core.spice, extraction of capacitance only, the core's area, and one row from the core bench. That bench holds lna_core among its bias, range shunts and buffer as transistors, in the high range, fed through 100 pF from a 50 ohm source. Its row, core_gain, asks of the gain from in to y what an S21 of 14 dB at every corner needs (ibawave architecture, Gain and match) once the buffer's loss from y into 50 ohm is added, and gives its reason in the configuration.
