@@ -1,3 +1,4 @@
+import itertools
 import os
 import subprocess
 import sys
@@ -10,7 +11,11 @@ from ibawave import model
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = model.BOLTZMANN
 FREQUENCIES = ("10meg", "490meg", "500meg", "510meg", "520meg", "1000meg", "1010meg", "1020meg")
-SWEEP = 50e6
+
+# each port of a stage is swept at its own frequency, so that the fit can tell their products apart
+SWEEPS = (50e6, 37e6, 29e6)
+SWEPT = 200e-9
+SETTLE = 20e-9
 
 CHAIN_NODES = {
     "in": "rfin", "n1": "xdut.n1", "n2": "xdut.n2", "y": "xdut.y", "out": "rfout",
@@ -28,11 +33,11 @@ BLOCKS = {
 }
 
 # sweep amplitudes near each port's swing at the input P1dB
-AMPLITUDES = {"in": 0.02, "n1": 0.06, "n2": 0.1, "y": 0.15}
+AMPLITUDES = {"in": 0.02, "n1": 0.06, "n2": 0.1, "y": 0.15, "out": 0.08}
 
-# the stages whose output current is fitted, as (block, output port, controlling port)
-STAGES = (("core", "n1", "in"), ("core", "n2", "n1"), ("core", "y", "n2"), ("buffer", "out", "y"),
-          ("buffer", "out", "n2"))
+# the stages whose output current is fitted, as (block, output port, the ports that it depends on)
+STAGES = (("core", "n1", ("in", "n1")), ("core", "n2", ("n1", "n2")), ("core", "y", ("n2", "y")),
+          ("buffer", "out", ("y", "n2", "out")))
 
 
 def environment():
@@ -140,19 +145,21 @@ def bias_sources(levels, state):
 
 
 def copies(block, levels, driven, analysis):
-    """One instance of the block for each driven port, every port held at its level by a source."""
+    """One instance of the block for each group of driven ports, every port held at its level by a source."""
     cell, ports, pattern = BLOCKS[block]
     lines = []
-    for copy, port in enumerate(driven):
+    for copy, group in enumerate(driven):
         nets = {p: f"{p}_{copy}" for p in ports}
         lines.append(f"x{copy} {pattern.format(**nets)} {cell}")
         for p in ports:
-            if p == port and analysis == "ac":
-                lines.append(f"v{p}_{copy} {p}_{copy} 0 dc {levels[p]:.6g} ac 1")
-            elif p == port and analysis == "tran":
-                lines.append(f"v{p}_{copy} {p}_{copy} 0 dc {levels[p]:.6g} sin({levels[p]:.6g} {AMPLITUDES[p]} {SWEEP:g})")
+            level = f"{levels[p]:.6g}"
+            if p in group and analysis == "ac":
+                lines.append(f"v{p}_{copy} {p}_{copy} 0 dc {level} ac 1")
+            elif p in group and analysis == "tran":
+                sweep = SWEEPS[group.index(p)]
+                lines.append(f"v{p}_{copy} {p}_{copy} 0 dc {level} sin({level} {AMPLITUDES[p]} {sweep:g})")
             else:
-                lines.append(f"v{p}_{copy} {p}_{copy} 0 dc {levels[p]:.6g}")
+                lines.append(f"v{p}_{copy} {p}_{copy} 0 dc {level}")
     return "\n".join(lines)
 
 
@@ -168,7 +175,7 @@ def small_signal(env, block, levels, state="high"):
     text = f"""{block} alone for the model
 {header(env)}vdd vdd 0 {{vdd}}
 {bias_sources(levels, state)}
-{copies(block, levels, ports, "ac")}
+{copies(block, levels, [(p,) for p in ports], "ac")}
 {senses}
 .control
 op
@@ -193,41 +200,47 @@ op
     return admittance, {p: noise[p] ** 2 for p in ports}
 
 
-def coefficients(time, voltage, current):
-    """Fit the current to a cubic in the voltage's swing, with a term in its slope for the capacitive part."""
-    swing = voltage - voltage.mean()
-    slope = np.gradient(voltage, time)
-    basis = np.column_stack([np.ones_like(swing), swing, swing ** 2, swing ** 3, slope])
-    fit, *_ = np.linalg.lstsq(basis, current, rcond=None)
-    return fit[1], fit[2], fit[3]
+def coefficients(time, voltages, current):
+    """Fit the current to a cubic in the swings of the voltages, one column each, with a term in each
+    one's slope for the capacitive part. Returns the square and cubic terms by their factors' columns."""
+    swings = voltages - voltages.mean(axis=0)
+    terms = [factors for order in (1, 2, 3)
+             for factors in itertools.combinations_with_replacement(range(swings.shape[1]), order)]
+    columns = [np.ones(len(time))]
+    columns += [np.prod(swings[:, list(factors)], axis=1) for factors in terms]
+    columns += [np.gradient(voltages[:, k], time) for k in range(swings.shape[1])]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), current, rcond=None)
+    return {factors: value for factors, value in zip(terms, fit[1:]) if len(factors) > 1}
 
 
 def large_signal(env, levels):
-    """Cubic fits of each stage's output current against its input, from one slow sine per stage."""
+    """Each stage's nonlinear current terms, from one run with its ports swept together."""
     fits = {}
     for block in ("core", "buffer"):
-        _, ports, _ = BLOCKS[block]
-        driven = [control for owner, _, control in STAGES if owner == block]
+        stages = [(output, controls) for owner, output, controls in STAGES if owner == block]
         name = f"{block}_tran"
-        columns = " ".join(f"v({control}_{copy}) i(v{output}_{copy})"
-                           for copy, (owner, output, control) in enumerate(s for s in STAGES if s[0] == block))
-        period = 1 / SWEEP
+        columns = " ".join(" ".join(f"v({p}_{copy})" for p in controls) + f" i(v{output}_{copy})"
+                           for copy, (output, controls) in enumerate(stages))
         text = f"""{block} swept for the model
 {header(env)}vdd vdd 0 {{vdd}}
 {bias_sources(levels, "high")}
-{copies(block, levels, driven, "tran")}
+{copies(block, levels, [controls for _, controls in stages], "tran")}
 .control
-tran {period / 400:.4g} {3 * period:.4g} {period:.4g}
+tran 0.1n {SWEPT:g} {SETTLE:g}
 wrdata {name}.txt {columns}
 .endc
 .end
 """
         ngspice(env["SIGNOFF_DIR"], name, text)
-        stages = [s for s in STAGES if s[0] == block]
-        data = table(Path(env["SIGNOFF_DIR"]) / f"{name}.txt", 2 * 2 * len(stages))
-        for copy, (_, output, control) in enumerate(stages):
-            time, voltage, current = data[:, 4 * copy], data[:, 4 * copy + 1], -data[:, 4 * copy + 3]
-            fits[(output, control)] = coefficients(time, voltage, current)
+        widths = [2 * (len(controls) + 1) for _, controls in stages]
+        data = table(Path(env["SIGNOFF_DIR"]) / f"{name}.txt", sum(widths))
+        start = 0
+        for (output, controls), width in zip(stages, widths):
+            part = data[:, start:start + width]
+            start += width
+            time, voltages, current = part[:, 0], part[:, 1:-2:2], -part[:, -1]
+            fits[output] = [(output, tuple(controls[k] for k in factors), value)
+                            for factors, value in coefficients(time, voltages, current).items()]
     return fits
 
 
@@ -246,8 +259,7 @@ def blocks(env, levels, state="high"):
             branch = 4 * BOLTZMANN * kelvin * feedback
             sources = [((p,), density - branch if p in ("in", "y") else density) for p, density in noise.items()]
             sources.append((("in", "y"), branch))
-        nonlinear = [(output, control, *fits[(output, control)][1:]) for owner, output, control in STAGES
-                     if owner == block]
+        nonlinear = [term for owner, output, _ in STAGES if owner == block for term in fits[output]]
         made.append(model.Block(ports, admittance, sources, nonlinear))
     return made
 

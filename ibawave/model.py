@@ -1,3 +1,4 @@
+import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -21,8 +22,8 @@ class Block:
     admittance maps a frequency to the block's short-circuit admittance matrix in the order of ports.
     noise lists (ports, density): the short-circuit noise current density (A2/Hz) at 500 MHz into one
     port, or through a branch from the first of two ports to the second.
-    nonlinear lists (port, controlling port, a2, a3): the current into port, beyond its linear part,
-    is a2 v**2 + a3 v**3 of the controlling port's voltage.
+    nonlinear lists (port, factors, coefficient): beyond its linear part, the current into port holds
+    coefficient times the product of the voltages at the ports named in factors, two or three of them.
     """
 
     ports: tuple
@@ -113,52 +114,54 @@ def _first_order(blocks, tones, amplitude):
             else np.conj(voltages(blocks, abs(frequency), amplitude / 2)) for frequency in tones}
 
 
-def _nonlinear_current(blocks, orders):
-    """Second- and third-order currents at each node, from the listed products of lower orders."""
+def _current(blocks, order, pieces):
+    """The nonlinear current at each node from the terms of one order.
+
+    pieces lists the (label, node voltages) that make up each product; a term's factors take them in
+    every distinct order, which is where the 2 and 3 of the usual formulas come from.
+    """
     index = {node: i for i, node in enumerate(nodes(blocks))}
     current = np.zeros(len(index), complex)
+    labels = [label for label, _ in pieces]
+    vectors = dict(pieces)
+    orders = set(itertools.permutations(labels))
     for block in blocks:
-        for port, control, a2, a3 in block.nonlinear:
-            c = index[control]
-            current[index[port]] += a2 * orders["second"](c) + a3 * orders["third"](c)
+        for port, factors, coefficient in block.nonlinear:
+            if len(factors) != order:
+                continue
+            total = sum(np.prod([vectors[label][index[node]] for label, node in zip(ordering, factors)])
+                        for ordering in orders)
+            current[index[port]] += coefficient * total
     return current
 
 
 def _solve(blocks, frequency, current):
-    z = impedance(blocks, abs(frequency))
+    z = impedance(blocks, abs(frequency) if frequency else LOW_FREQUENCY)
     if frequency < 0:
         z = np.conj(z)
     return -z @ current
 
 
-def two_tone(blocks, f1, f2, amplitude):
-    """Load voltage phasors at f1 and at 2 f1 - f2 for two tones of equal EMF amplitude.
+def _third_order(blocks, first, a, b, c):
+    """The third-order node voltages at a + b + c, from the first-order voltages at a, b and c.
 
-    The method of nonlinear currents: first-order voltages drive the second-order currents
-    at f1 + f1 and f1 - f2, and both orders drive the third-order current at 2 f1 - f2.
+    Cubic terms act on three first-order voltages. Square terms act on a first-order voltage and the
+    second-order voltage that the other two made, once for each distinct way to split the three.
     """
-    v1 = _first_order(blocks, (f1, f2, -f2), amplitude)
+    total = _current(blocks, 3, [(a, first[a]), (b, first[b]), (c, first[c])])
+    splits = {(single, tuple(sorted(pair))) for single, pair in ((a, (b, c)), (b, (a, c)), (c, (a, b)))}
+    for single, (p, q) in sorted(splits):
+        second = _solve(blocks, p + q, _current(blocks, 2, [(p, first[p]), (q, first[q])]))
+        total += _current(blocks, 2, [(single, first[single]), ("second", second)])
+    return _solve(blocks, a + b + c, total)
 
-    def second(frequency_pair):
-        a, b = frequency_pair
-        factor = 1 if a == b else 2
-        current = _nonlinear_current(blocks, {
-            "second": lambda c: factor * v1[a][c] * v1[b][c],
-            "third": lambda c: 0,
-        })
-        return _solve(blocks, a + b, current)
 
-    v_sum = second((f1, f1))
-    v_difference = second((f1, -f2))
-    im3 = 2 * f1 - f2
-    current = _nonlinear_current(blocks, {
-        "second": lambda c: 2 * (v1[f1][c] * v_difference[c] + v1[-f2][c] * v_sum[c]),
-        "third": lambda c: 3 * v1[f1][c] ** 2 * v1[-f2][c],
-    })
-    v3 = _solve(blocks, im3, current)
-    fundamental = load_voltage(blocks, v1[f1], f1)
-    intermodulation = load_voltage(blocks, v3, im3)
-    return fundamental, intermodulation
+def two_tone(blocks, f1, f2, amplitude):
+    """Load voltage phasors at f1 and at 2 f1 - f2 for two tones of equal EMF amplitude, by the method of
+    nonlinear currents."""
+    first = _first_order(blocks, (f1, f2, -f2), amplitude)
+    third = _third_order(blocks, first, f1, f1, -f2)
+    return load_voltage(blocks, first[f1], f1), load_voltage(blocks, third, 2 * f1 - f2)
 
 
 def available_power_dbm(amplitude):
@@ -174,25 +177,9 @@ def iip3_dbm(blocks, f1=500e6, f2=510e6, amplitude=1e-3):
 
 def compression_coefficient(blocks, frequency, amplitude):
     """Third-order part of the load voltage at the tone over its first-order part, per amplitude squared."""
-    v1 = _first_order(blocks, (frequency, -frequency), amplitude)
-
-    def second(a, b):
-        factor = 1 if a == b else 2
-        current = _nonlinear_current(blocks, {
-            "second": lambda c: factor * v1[a][c] * v1[b][c],
-            "third": lambda c: 0,
-        })
-        return _solve(blocks, a + b if a + b else LOW_FREQUENCY, current)
-
-    v_double = second(frequency, frequency)
-    v_zero = second(frequency, -frequency)
-    current = _nonlinear_current(blocks, {
-        "second": lambda c: 2 * (v1[frequency][c] * v_zero[c] + v1[-frequency][c] * v_double[c]),
-        "third": lambda c: 3 * v1[frequency][c] ** 2 * v1[-frequency][c],
-    })
-    v3 = _solve(blocks, frequency, current)
-    return load_voltage(blocks, v3, frequency) / load_voltage(blocks, v1[frequency], frequency) / amplitude ** 2
-
+    first = _first_order(blocks, (frequency, -frequency), amplitude)
+    third = _third_order(blocks, first, frequency, frequency, -frequency)
+    return load_voltage(blocks, third, frequency) / load_voltage(blocks, first[frequency], frequency) / amplitude ** 2
 
 
 def p1db_dbm(blocks, frequency=500e6):

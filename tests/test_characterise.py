@@ -11,14 +11,18 @@ def test_error_is_a_size_on_either_side():
 
 
 def test_cubic_fit_recovers_its_coefficients():
-    time = np.linspace(0, 60e-9, 3001)
-    voltage = 0.9 + 0.05 * np.sin(2 * np.pi * 50e6 * time)
-    swing = voltage - voltage.mean()
-    current = 1e-3 - 0.2 * swing + 0.8 * swing ** 2 - 3.0 * swing ** 3 + 1e-13 * np.gradient(voltage, time)
-    a1, a2, a3 = characterise.coefficients(time, voltage, current)
-    assert a1 == pytest.approx(-0.2, rel=1e-3)
-    assert a2 == pytest.approx(0.8, rel=1e-3)
-    assert a3 == pytest.approx(-3.0, rel=1e-3)
+    time = np.linspace(0, 200e-9, 4001)
+    a = 0.9 + 0.05 * np.sin(2 * np.pi * 50e6 * time)
+    b = 0.4 + 0.08 * np.sin(2 * np.pi * 37e6 * time)
+    x, y = a - a.mean(), b - b.mean()
+    current = (1e-3 - 0.2 * x + 0.01 * y + 0.8 * x ** 2 - 0.3 * x * y + 0.1 * y ** 2
+               - 3.0 * x ** 3 + 1.5 * x * x * y - 0.7 * x * y * y + 0.2 * y ** 3 + 1e-13 * np.gradient(a, time))
+    fit = characterise.coefficients(time, np.column_stack([a, b]), current)
+    expected = {(0, 0): 0.8, (0, 1): -0.3, (1, 1): 0.1, (0, 0, 0): -3.0, (0, 0, 1): 1.5, (0, 1, 1): -0.7,
+                (1, 1, 1): 0.2}
+    assert set(fit) == set(expected)
+    for factors, value in expected.items():
+        assert fit[factors] == pytest.approx(value, rel=2e-2, abs=2e-3)
 
 
 def test_marked_values():

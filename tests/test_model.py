@@ -65,21 +65,22 @@ def test_branch_noise_is_correlated_between_its_ports():
 
 def test_iip3_of_a_cubic():
     f, gm, a3 = 500e6, 0.1, -2.0
-    cubic = stage(gm=gm, nonlinear=[("out", "in", 0.0, a3)])
+    cubic = stage(gm=gm, nonlinear=[("out", ("in", "in", "in"), a3)])
     h = abs(divider(f, 1e-3))
     amplitude = np.sqrt(4 / 3 * gm / abs(a3)) / h
     assert model.iip3_dbm([cubic]) == pytest.approx(model.available_power_dbm(amplitude), abs=0.02)
 
 
 def test_iip3_scales_with_the_cubic_term():
-    weak = model.iip3_dbm([stage(nonlinear=[("out", "in", 0.0, -1.0)])])
-    strong = model.iip3_dbm([stage(nonlinear=[("out", "in", 0.0, -4.0)])])
+    weak = model.iip3_dbm([stage(nonlinear=[("out", ("in", "in", "in"), -1.0)])])
+    strong = model.iip3_dbm([stage(nonlinear=[("out", ("in", "in", "in"), -4.0)])])
     assert weak - strong == pytest.approx(10 * np.log10(4), abs=0.02)
 
 
 def cascade(a1, a2, a3, b1, b2, g1=0.05, g_load=0.02):
-    first = flat(("in", "n1"), [[1e-3, 0], [a1, g1]], nonlinear=[("n1", "in", a2, a3)])
-    second = flat(("n1", "out"), [[0, 0], [b1, g_load]], nonlinear=[("out", "n1", b2, 0.0)])
+    first = flat(("in", "n1"), [[1e-3, 0], [a1, g1]],
+                 nonlinear=[("n1", ("in", "in"), a2), ("n1", ("in", "in", "in"), a3)])
+    second = flat(("n1", "out"), [[0, 0], [b1, g_load]], nonlinear=[("out", ("n1", "n1"), b2)])
     return [first, second]
 
 
@@ -107,15 +108,15 @@ def test_p1db_of_a_compressive_cubic():
     f, gm, a3 = 500e6, 0.1, -2.0
     h = abs(divider(f, 1e-3))
     amplitude = np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * gm / abs(a3)) / h
-    found = model.p1db_dbm([stage(gm=gm, nonlinear=[("out", "in", 0.0, a3)])], f)
+    found = model.p1db_dbm([stage(gm=gm, nonlinear=[("out", ("in", "in", "in"), a3)])], f)
     assert found == pytest.approx(model.available_power_dbm(amplitude), abs=0.02)
 
 
 def test_p1db_takes_the_third_order_part_as_opposing():
-    compressive = model.p1db_dbm([stage(gm=0.1, nonlinear=[("out", "in", 0.0, -2.0)])])
-    expansive = model.p1db_dbm([stage(gm=0.1, nonlinear=[("out", "in", 0.0, 2.0)])])
+    compressive = model.p1db_dbm([stage(gm=0.1, nonlinear=[("out", ("in", "in", "in"), -2.0)])])
+    expansive = model.p1db_dbm([stage(gm=0.1, nonlinear=[("out", ("in", "in", "in"), 2.0)])])
     assert expansive == pytest.approx(compressive, abs=1e-9)
-    weaker = model.p1db_dbm([stage(gm=0.1, nonlinear=[("out", "in", 0.0, -0.5)])])
+    weaker = model.p1db_dbm([stage(gm=0.1, nonlinear=[("out", ("in", "in", "in"), -0.5)])])
     assert weaker - compressive == pytest.approx(10 * np.log10(4), abs=0.01)
 
 
@@ -144,3 +145,18 @@ def test_core_parameters_by_name():
     assert named["c1"] == pytest.approx(0.4e-12)
     assert named["rf"] == pytest.approx(500)
     assert named["cf"] == pytest.approx(0.3e-12)
+
+
+def test_a_product_term_is_the_same_in_either_order():
+    forward = cascade(0.1, 0.5, 0.0, 0.2, 1.0)
+    backward = cascade(0.1, 0.5, 0.0, 0.2, 1.0)
+    backward[1].nonlinear = [("out", ("n1", "n1"), 0.5), ("out", ("n1", "in"), 0.25)]
+    forward[1].nonlinear = [("out", ("n1", "n1"), 0.5), ("out", ("in", "n1"), 0.25)]
+    assert model.iip3_dbm(forward) == pytest.approx(model.iip3_dbm(backward), abs=1e-9)
+
+
+def test_a_product_term_of_two_equal_voltages_is_a_square():
+    square = cascade(0.1, 0.5, 0.0, 0.2, 1.0)
+    product = cascade(0.1, 0.5, 0.0, 0.2, 0.0)
+    product[1].nonlinear = [("out", ("n1", "n1"), 1.0)]
+    assert model.iip3_dbm(product) == pytest.approx(model.iip3_dbm(square), abs=1e-9)
