@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise wake rewake upset supply startup compression range
 CROSSINGS := ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply
 
-.PHONY: all venv typical test gds check layout-picture review blocks results crossings clean
+.PHONY: all venv typical test gds check layout-picture review blocks results crossings twotone clean
 
 all: typical
 
@@ -50,6 +50,14 @@ results: venv
 crossings: venv
 	-signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md crossings build/signoff/crossings/spec/values.csv $(subst $(comma), ,$(CROSSINGS))
+
+# The two-tone record stays outside CI, because its transient takes about 6 minutes a corner.
+# A corner whose measurement fails makes signoff sim exit non-zero. The record says why, so make carries on.
+TWOTONE := signoff sim benches/twotone/twotone.toml twotone --corner tt,ss --samples 0 -j 2 --out build/signoff/twotone
+
+twotone: venv
+	-$(TWOTONE)
+	$(VENV)/bin/python -m ibawave.twotone_record "$(TWOTONE)"
 
 clean:
 	rm -rf build spec

@@ -3,13 +3,14 @@ import os
 import sys
 from pathlib import Path
 
-from ibawave import compression, noise, sparam, tone
+from ibawave import compression, noise, sparam, tone, twotone
 from ibawave import low_range
 
 FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"], "wake": ["wake.txt"],
          "rewake": ["wake.txt"], "upset": ["upset.txt"],
          "compression": ["compression_high.txt", "compression_low.txt"],
-         "range": ["range_high.s2p", "range_low.s2p", "range_noise.txt", "range.txt"]}
+         "range": ["range_high.s2p", "range_low.s2p", "range_noise.txt", "range.txt"],
+         "twotone": ["twotone.txt"]}
 RENAMED = {
     "rewake": {"wake_ns": "rewake_ns", "tone_gain_db": "rewake_gain_db"},
     "upset": {"wake_ns": "upset_recover_ns", "tone_gain_db": "upset_gain_db"},
@@ -27,6 +28,8 @@ def measure(bench, paths):
         return sparam.figures(sparam.read(path))
     if bench == "noise":
         return noise.figures(*noise.read(path))
+    if bench == "twotone":
+        return twotone.figures(path)
     figures = tone.figures(*tone.read(path), TONE_FREQUENCY)
     names = RENAMED.get(bench, {})
     return {names.get(name, name): value for name, value in figures.items()}

@@ -96,6 +96,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff |
 | `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
+| `make twotone` | runs the two-tone bench at tt and ss and writes doc/twotone.md and its plot, doc/plots/twotone.png |
 
 `make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 3 minutes on this 8-core machine (`signoff run` alone 3 minutes 15 seconds in the run above).
 
@@ -115,9 +116,12 @@ In a fresh clone `make venv` must come first, because the benches' posts run in 
 | compression | benches/compression.sp | ip1db_dbm and ip1db_low_dbm, the input P1dB of a 500 MHz tone stepped upward from -50 dBm in the high and the low range, with the small-signal gain of each |
 | core | benches/core.sp | gain_in_y_db, the gain from in to y at 500 MHz, and buffer_db, the buffer's gain from y into 50 ohm |
 | range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
+| twotone | benches/twotone.sp | iip3_dbm, the input third-order intercept of two tones at 500 and 510 MHz in the high range, with iip3_spread_db and im3_slope across the levels, im3_dbc at the top level (im3_tone_dbm), twotone_gain_db and floor_dbc; outside CI, in benches/twotone/twotone.toml |
 
 signoff/lna_core.toml holds the drawn core alone, with Magic's and KLayout's DRC, netgen's LVS against cir/lna_core.spice, extraction of capacitance only, the core's area, and one row from the core bench. That bench holds lna_core among its bias, range shunts and buffer as transistors, in the high range, fed through 100 pF from a 50 ohm source. Its row, core_gain, asks of the gain from in to y what an S21 of 14 dB at every corner needs (ibawave architecture, Gain and match) once the buffer's loss from y into 50 ohm is added, and gives its reason in the configuration.
 
 The compression bench steps the tone inside one transient for each range, because a fresh start at each level would measure the 1 nF's recovery instead of the compression.
+
+The two-tone bench steps its tones through four levels in one transient in the same way. Its run takes about 6 minutes a corner, so it stays outside CI, and `make twotone` records the transistors' IIP3 beside the specification's row on the model in doc/twotone.md.
 
 The Python package ibawave reads what the decks write (Touchstone through scikit-rf, noise spectra, transient records) and prints the figures. Its tests are in tests/, with the inputs that the project writes in tests/cases/.
