@@ -5,8 +5,10 @@ comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise wake rewake upset supply startup compression range
 CROSSINGS := ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply
+RUN ?= build/signoff/ibawave
+RUN_COMMAND ?=
 
-.PHONY: all venv typical test gds check layout-picture review blocks results crossings clean
+.PHONY: all venv typical test gds check layout-picture review blocks datasheet results crossings clean
 
 all: typical
 
@@ -40,8 +42,11 @@ review: venv
 blocks: venv
 	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done
 
-results: venv
-	$(VENV)/bin/python -m ibawave.results --into README.md results build/signoff/ibawave/spec/values.csv
+# a run other than a whole signoff run names its command in RUN_COMMAND
+datasheet: venv
+	$(VENV)/bin/python -m ibawave.datasheet $(RUN) $(if $(RUN_COMMAND),--command "$(RUN_COMMAND)")
+
+results: datasheet
 	signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0 --out build/signoff/low_range
 	$(VENV)/bin/python -m ibawave.results --into README.md low_range build/signoff/low_range/spec/values.csv tt ff
 	$(VENV)/bin/python -m ibawave.wiring --into doc/lna_core.md build/signoff/lna_core/netlists/lna_core.spice

@@ -29,21 +29,30 @@ ROWS = [
 CORNERS = ("tt", "ss", "ff")
 
 
-def read(path, corners=CORNERS):
-    """Corner values of each row from a sign-off run's spec/values.csv."""
-    values = {}
+def records(path):
+    """Row, place and value of every record with a value in a sign-off run's spec/values.csv."""
+    found = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: no row, where and value columns")
         for record in reader:
-            if record["where"] not in corners or record["value"] == "":
+            if record["value"] == "":
                 continue
             try:
                 value = float(record["value"])
-            except ValueError:
+            except (TypeError, ValueError):
                 raise ValueError(f"{path}: row {record['row']} has the value {record['value']!r}") from None
-            values.setdefault(record["row"], {})[record["where"]] = value
+            found.append((record["row"], record["where"], value))
+    return found
+
+
+def read(path, corners=CORNERS):
+    """Corner values of each row from a sign-off run's spec/values.csv."""
+    values = {}
+    for row, where, value in records(path):
+        if where in corners:
+            values.setdefault(row, {})[where] = value
     return values
 
 

@@ -13,11 +13,11 @@ ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as 
 
 ## Results
 
-The tables below are written from the runs named above each one by `make results` (ibawave.results), which picks the worst corner of each row. Every figure is from the whole amplifier with lna_core extracted from its drawn layout (capacitance only) and the other four blocks as schematic transistors. The run's values.csv marks each row "schematic", because four blocks are not drawn; the core in each run's cells.spice is the extracted one. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
-
-From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
+The first table below is written by ibawave.datasheet, which also writes the datasheet, doc/datasheet.md, with its plots from the same run (`make datasheet`, or `make results`). It picks the worst corner of each row with ibawave.worst. `make results` then writes the second table with ibawave.results. Each table names the run that made it. Every figure is from the whole amplifier with lna_core extracted from its drawn layout (capacitance only) and the other four blocks as schematic transistors. The run's values.csv marks each row "schematic", because four blocks are not drawn; the core in each run's cells.spice is the extracted one. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
 
 <!-- results -->
+From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
+
 | Figure | tt | Worst corner |
 |---|---|---|
 | S21, 100 to 900 MHz, high range | 15.4 dB | 14.5 dB (ss) |
@@ -94,7 +94,8 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
 | `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, noise contributions, wake from a forced high state |
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff |
-| `make results` | writes the results tables above from the last `make check` run, after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
+| `make datasheet` | writes doc/datasheet.md, its plots in doc/plots/ and the first results table above from the last `make check` run (RUN and RUN_COMMAND name another) |
+| `make results` | does what `make datasheet` does, then writes the low range's table above after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 
 `make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 3 minutes on this 8-core machine (`signoff run` alone 3 minutes 15 seconds in the run above).
