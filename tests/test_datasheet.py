@@ -160,7 +160,7 @@ def test_unmet_row_carries_its_pending_reason(tmp_path):
     status[SPECS["model_agree"]["about"]] = "not measured"
     pending = [("ibawave:spec:p1db_low", "the low range does not switch in at ss"),
                ("model", "the chain model is not built yet")]
-    benches = {bench["name"] for bench in CONFIG["bench"]}
+    benches = {bench["name"] for bench in CONFIG["bench"]} - {"model"}
     lines = datasheet.unmet(CONFIG, values, status, pending, "ibawave", benches)
     assert [line.split(" (")[1].split(",")[0] for _, line in lines] == ["model_agree", "iip3", "p1db_low"]
     (model_reason, model_agree), (iip3_reason, iip3), (p1db_reason, p1db_low) = lines
@@ -173,6 +173,13 @@ def test_unmet_row_carries_its_pending_reason(tmp_path):
     text = datasheet.grouped(lines)
     assert text[0] == "- In signoff/pending under model: the chain model is not built yet."
     assert text[1].startswith("  - Model S21") and text[2].startswith("  - IIP3")
+
+
+def test_model_rows_met_by_a_model_bench_are_not_listed(tmp_path):
+    values = datasheet.read_values(write(tmp_path, "model_agree,tt,0.3,dB,model\niip3,tt,-7.0,dBm,model\n"), CORNERS)
+    status = {spec["about"]: "met on the schematic" for spec in CONFIG["spec"]}
+    benches = {bench["name"] for bench in CONFIG["bench"]} | {"model"}
+    assert datasheet.unmet(CONFIG, values, status, [], "ibawave", benches) == []
 
 
 def write_range(folder, cases, high, low):
