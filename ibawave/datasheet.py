@@ -25,19 +25,14 @@ SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 STATISTIC = re.compile(r"^(\w+), (.+) of (\d+) samples$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
 
-# stretch rows gate nothing, so signoff/pending holds no reason for them
-STRETCH_REASONS = {
-    "nf_typ": "the noise budget at this loop gain is 4.3 dB at tt (ibawave architecture, Noise)",
-}
-
 PINS = [
     ("rfin", "input", "AC-coupled, DC level near 0.9 V inside",
      "RF input, from a 50 ohm source through 100 pF off chip"),
     ("rfout", "output", "AC-coupled, DC level near 0.3 V inside",
      "RF output, into 50 ohm through 1 nF off chip"),
-    ("en", "input", "vss to vdd, high above 0.9 V, low below 0.5 V",
+    ("en", "input", "vss to vdd, high above 1.2 V, low below 0.5 V",
      "high wakes the amplifier, low puts it to sleep"),
-    ("low_gain", "input", "vss to vdd, high above 0.9 V, low below 0.5 V",
+    ("low_gain", "input", "vss to vdd, high above 1.2 V, low below 0.5 V",
      "high selects the low range, low the high range; the high range is held during the wake pulse"),
     ("vdd", "supply", "{supply}", "supply"),
     ("vss", "supply", "0 V", "ground"),
@@ -227,6 +222,26 @@ def range_steps(run, corners):
     return steps
 
 
+def band_edges(run, corner):
+    """S21 of the low range at the two ends of the band at one corner, from range_low.s2p."""
+    network = from_file(Path(run) / "spec" / "range" / corner / "range_low.s2p", sparam.read)
+    gains = sparam.decibels(network.s[:, 1, 0])
+    return tuple(float(np.interp(edge, network.f, gains)) for edge in BAND)
+
+
+def tilt_sentence(run, steps):
+    """How far the low range's S21 falls across the band, at each corner where the range switches in."""
+    parts = []
+    for corner, step in steps.items():
+        if step >= low_range.MIN_STEP_DB:
+            low, high = band_edges(run, corner)
+            parts.append(f"from {low:.1f} dB to {high:.1f} dB at {corner}")
+    if not parts:
+        return ""
+    return (f"Across the band the low range's S21 falls, from {BAND[0] / 1e6:.0f} to {BAND[1] / 1e6:.0f} MHz, "
+            + joined(parts) + ". No row of the specification bounds the low range's S21 away from 500 MHz.")
+
+
 def joined(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
@@ -275,18 +290,16 @@ def read_pending(path):
 
 
 def pending_reason(spec, pending, name):
-    """The reason for a row from signoff/pending, under its own key or under its bench's name."""
+    """The reason for a row from signoff/pending, under its own key, its bench's name or, for a stretch
+    row, stretch-ROW."""
     for key, reason in pending:
         if key.count(":") == 2:
             design, check, item = key.split(":")
             if fnmatch.fnmatch(name, design) and check == "spec" and fnmatch.fnmatch(spec["name"], item):
                 return f"In signoff/pending: {reason}."
     for key, reason in pending:
-        if key == bench_of(spec):
+        if key in (bench_of(spec), f"stretch-{spec['name']}"):
             return f"In signoff/pending under {key}: {reason}."
-    if spec["name"] in STRETCH_REASONS:
-        reason = STRETCH_REASONS[spec["name"]]
-        return reason[0].upper() + reason[1:] + "."
     return "signoff/pending gives no reason."
 
 
@@ -544,13 +557,13 @@ def write(run, config_path, datasheet_path, plots, readme_path, pending_path, co
     name = Path(config_path).stem
     configured_benches = {bench["name"] for bench in config["bench"]}
     text = document(config, values, status, pending, name, extracted, command, label, readme_text, plots,
-                    configured_benches, Path(datasheet_path).parent, steps)
+                    configured_benches, Path(datasheet_path).parent, steps, tilt_sentence(run, steps))
     Path(datasheet_path).write_text(text)
     readme.write_text(new_readme)
 
 
 def document(config, values, status, pending, name, extracted, command, label, readme_text, plots,
-             configured_benches, folder, steps):
+             configured_benches, folder, steps, tilt=""):
     corners = config["corner"]
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
@@ -634,12 +647,12 @@ def document(config, values, status, pending, name, extracted, command, label, r
                   for key, reason in others]
 
     lines += ["", "## Plots", "", f"Each plot is drawn from {label} by ibawave/datasheet.py, with the corners "
-              "in black (tt), blue (ss) and red (ff). " + steps_sentence(steps), ""]
+              "in black (tt), blue (ss) and red (ff). " + (steps_sentence(steps) + " " + tilt).strip(), ""]
     fields = caption_fields(config)
     for file, _, caption in PLOTS:
         lines += [caption.format(**fields), "", f"![{file}]({link / file})", ""]
     twotone = Path(plots) / "twotone.png"
-    lines.append("Two-tone record with tones at 500 and 510 MHz: " + (
+    lines.append("Two-tone record with tones at 500 and 510 MHz, from doc/twotone.md (`make twotone`): " + (
         f"\n\n![twotone.png]({link / 'twotone.png'})" if twotone.is_file() else "not run."))
     lines.append("")
     layout = Path(plots) / "lna_core_layout.png"

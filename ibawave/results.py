@@ -25,6 +25,8 @@ ROWS = [
     ("idd_low", "Active supply current, low range", "max", "mA"),
     ("idd_off", "Power-down supply current, ff and 85 C", "max", "uA"),
     ("ref_start", "Reference start from zero current", "max", "ns"),
+    ("model_agree", "Model S21 at 500 MHz against the transistors, size of the error", "max", "dB"),
+    ("iip3", "IIP3 from the model, tones at 500 and 510 MHz", "min", "dBm"),
 ]
 CORNERS = ("tt", "ss", "ff")
 

@@ -9,7 +9,7 @@ import zlib
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 800
+WIDTH = 700
 
 
 def layer_properties():

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from ibawave import datasheet
@@ -175,6 +176,19 @@ def test_unmet_row_carries_its_pending_reason(tmp_path):
     assert text[1].startswith("  - Model S21") and text[2].startswith("  - IIP3")
 
 
+def test_stretch_row_takes_its_reason_from_its_own_key(tmp_path):
+    values = datasheet.read_values(write(tmp_path, "nf_typ,tt,4.34,dB,schematic\n"), CORNERS)
+    status = {spec["about"]: "met on the schematic" for spec in CONFIG["spec"]}
+    status[SPECS["nf_typ"]["about"]] = "missed on the schematic"
+    pending = [("stretch-nf_typ", "the noise budget is 4.3 dB at tt")]
+    benches = {bench["name"] for bench in CONFIG["bench"]} | {"model"}
+    values.update(datasheet.read_values(write(tmp_path, "model_agree,tt,0.3,dB,model\niip3,tt,-7.0,dBm,model\n"),
+                                        CORNERS))
+    lines = datasheet.unmet(CONFIG, values, status, pending, "ibawave", benches)
+    assert [reason for reason, _ in lines] == ["In signoff/pending under stretch-nf_typ: the noise budget is 4.3 dB at tt."]
+    assert "4.34 dB at tt" in lines[0][1]
+
+
 def test_model_rows_met_by_a_model_bench_are_not_listed(tmp_path):
     values = datasheet.read_values(write(tmp_path, "model_agree,tt,0.3,dB,model\niip3,tt,-7.0,dBm,model\n"), CORNERS)
     status = {spec["about"]: "met on the schematic" for spec in CONFIG["spec"]}
@@ -243,3 +257,21 @@ def test_readme_block_is_the_results_table(tmp_path):
                                    datasheet.corner_values(datasheet.read_values(path, CORNERS)))
     assert block.startswith("From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):\n\n")
     assert "| S21, 100 to 900 MHz, high range | 15.4 dB | 14.5 dB (ss) |" in block
+
+
+def test_band_edges_read_the_low_range(tmp_path):
+    folder = tmp_path / "spec" / "range" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["# Hz S RI R 50"]
+    for f in (50e6, 100e6, 500e6, 900e6, 1e9):
+        gain = 4.0 if f <= 100e6 else (2.0 if f < 900e6 else 0.5)
+        lines.append(f"{f:.6e} 0 0 {gain} 0 0 0 0 0")
+    (folder / "range_low.s2p").write_text("\n".join(lines) + "\n")
+    low, high = datasheet.band_edges(tmp_path, "tt")
+    assert low == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+    assert high == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+
+
+def test_band_edges_of_a_missing_file_fail(tmp_path):
+    with pytest.raises((OSError, ValueError)):
+        datasheet.band_edges(tmp_path, "tt")

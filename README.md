@@ -40,6 +40,8 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 | Active supply current, low range | 11.6 mA | 11.6 mA (tt) |
 | Power-down supply current, ff and 85 C | | 1.07 uA (ff) |
 | Reference start from zero current | 99.5 ns | 141 ns (ss) |
+| Model S21 at 500 MHz against the transistors, size of the error | 0.17 dB | 0.172 dB (ff) |
+| IIP3 from the model, tones at 500 and 510 MHz | -10.9 dBm | -14.3 dBm (ss) |
 <!-- end results -->
 
 At ss the low range does not switch in, so the range bench fails there and the sign-off run records no range figure at any corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
@@ -54,20 +56,22 @@ At ss the low range does not switch in, so the range bench fails there and the s
 | Tone settled after a low_gain edge | 12.4 ns | 11.5 ns |
 <!-- end low_range -->
 
-Under 16 mismatch samples at tt the reference current has a sigma of 3.8 % of its mean and S21 at 500 MHz a sigma of 0.25 dB, and the lowest S21 from 100 to 900 MHz lies between 14.9 and 15.7 dB across the samples. The S21 spread across the corners at 500 MHz is 0.41 dB. The 4 dB noise figure stretch at tt is missed (4.34 dB). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, and the behavioural model with its agreement row and IIP3, which is not built yet. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. The 4 dB noise figure stretch at tt is missed. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md), and the IIP3 stretch of -8 dBm is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, the two stretch rows, and the noise figure at one crossing. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 15815 um2, the gain from in to y at 500 MHz on its extracted netlist is 19.2 dB at tt, 19.5 dB at ss and 18.3 dB at ff against the 18 dB of row core_gain, and the layout fault is caught by lvs.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| rfin | input | RF input, AC-coupled by 100 pF off chip from a 50 ohm source; sits near 0.9 V inside |
-| rfout | output | RF output, AC-coupled by 1 nF off chip into 50 ohm |
-| en | input | high (above 0.9 V) to wake the amplifier, low (below 0.5 V) to put it to sleep |
-| low_gain | input | high (above 0.9 V) for the low range, low for the high range; the high range is held during the wake pulse |
-| vdd | supply | 1.62 to 1.98 V |
-| vss | supply | ground |
+| Pin | Direction | Voltage range | Function |
+|---|---|---|---|
+| rfin | input | 0 to vdd, sits near 0.9 V | RF input, AC-coupled by 100 pF off chip from a 50 ohm source |
+| rfout | output | 0 to vdd, sits near 0.3 V | RF output, AC-coupled by 1 nF off chip into 50 ohm |
+| en | input | 0 to vdd, high above 1.2 V, low below 0.5 V | high to wake the amplifier, low to put it to sleep |
+| low_gain | input | 0 to vdd, high above 1.2 V, low below 0.5 V | high for the low range, low for the high range; the high range is held during the wake pulse |
+| vdd | supply | 1.62 to 1.98 V | supply |
+| vss | supply | 0 V | ground |
+
+The logic levels leave 0.2 V beyond the switching points of the two inputs, which a scratch DC sweep of lna_bias's input gates through the sign-off header, not kept as a bench, put at 0.74 to 0.98 V for en and 0.70 to 0.86 V for low_gain across ss at 1.62 V, tt and ff at 1.98 V. No sign-off bench drives en or low_gain between the rails.
 
 ## Blocks
 

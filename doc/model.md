@@ -14,7 +14,7 @@ The chain is Kirchhoff's current law at in, n1, n2, y and out. The blocks' matri
 
 The noise currents are each block's short-circuit noise at its held ports. RF's thermal noise, 4kT/RF at the simulation's temperature, is taken out of the in and y figures and put back as one branch current from in to y, because it reaches the two nodes with opposite signs.
 
-The nonlinearity is a cubic for each stage's output current in its input voltage: a2 v^2 + a3 v^3 beyond the linear part already in Y, for stages 1 to 3 and for the buffer's output from y and from n2. The two-tone products follow from the method of nonlinear currents. The first-order node voltages at 500 and 510 MHz drive second-order currents at their sum and difference frequencies, these and the first order drive the third-order current at 490 MHz, and each is solved through the nodal matrix at its own frequency. IIP3 is the available power of one tone at which the extrapolated third-order product at the load equals the fundamental. The input P1dB is the power at which the third-order part of the fundamental reaches 1 dB's worth of the first-order part, taken as opposing it whatever its phase.
+The nonlinearity is a cubic for each stage's output current in the voltages that it depends on, beyond the linear part already in Y: stage 1's current into n1 in the voltages at in and n1, stage 2's into n2 in n1 and n2, stage 3's into y in n2 and y, and the buffer's into out in y, n2 and out. Every square and cubic product of those voltages is a term, so the output conductance's own curvature and the cross terms between input and output are in the model as well as the transconductance's. The two-tone products follow from the method of nonlinear currents. The first-order node voltages at 500 and 510 MHz drive second-order currents at their sum and difference frequencies, these and the first order drive the third-order current at 490 MHz, and each is solved through the nodal matrix at its own frequency. A term's factors take the voltages that make up its product in every distinct order, which gives the usual factors of 2 and 3. IIP3 is the available power of one tone at which the extrapolated third-order product at the load equals the fundamental. The input P1dB is the power at which the third-order part of the fundamental reaches 1 dB's worth of the first-order part, taken as opposing it whatever its phase.
 
 ## Block simulations
 
@@ -25,7 +25,7 @@ The bench runs at the corner that signoff gives it, through $SIGNOFF_HEADER and 
 | the whole chain, .op and AC at 500 MHz | the operating point of every port and bias line, and S21 on transistors |
 | each block with its ports held, AC at 10 MHz, 490 to 520 MHz and 1000 to 1020 MHz | Y, one copy of the block for each driven port |
 | each block with its ports held, .noise at 500 MHz | the short-circuit noise current at each port |
-| lna_core and lna_buffer with one port swept by a 50 MHz sine | the cubic of each stage, fitted over three periods with a term in the slope for the capacitive current |
+| lna_core and lna_buffer with each stage's ports swept together, at 50, 37 and 29 MHz | the cubic of each stage, fitted by least squares over 180 ns with a term in each port's slope for the capacitive current |
 | lna_range held in each state of lg | Y and noise of the shunts in the high and the low range |
 
 Every bias line is held at its level from the chain's operating point, and lg and lgb are set to the rails for the low range. The sweep amplitudes, 20 mV at in, 60 mV at n1, 100 mV at n2 and 150 mV at y, are near each node's swing at the input P1dB. The bench exits non-zero when ngspice fails or a record is missing or unreadable.
@@ -35,13 +35,33 @@ Every bias line is held at its level from the chain's operating point, and lg an
 - The coefficients are quasi-static, and the second-order voltage at zero frequency is taken from the blocks at 10 MHz, since the coupling capacitors and the replicas make the blocks' DC admittance meaningless here.
 - The bias lines are held by ideal sources in the block runs, so their noise and their response to the signal are not in the model. The wire estimates between blocks in cir/ibawave.spice are not in it either.
 - lna_range is linear in the model, so the low range's P1dB is that of the core and buffer behind the low range's gains.
-- A cubic predicts compression only near its onset. The transistors compress earlier than the model at the three corners, because the fifth-order terms and the bias shift grow with the swing.
+- A cubic predicts compression only near its onset, where the fifth-order terms and the bias shift are still small.
 
 ## Figures
 
 From `signoff run signoff/ibawave.toml` (the model bench's command.log at each corner), written by `make results` (ibawave.characterise --record):
 
 <!-- model -->
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| S21 at 500 MHz, whole chain on transistors | 16.8 dB | 16.4 dB | 16.8 dB |
+| S21 at 500 MHz, model | 16.7 dB | 16.3 dB | 16.6 dB |
+| Size of the model's error | 0.17 dB | 0.166 dB | 0.172 dB |
+| S11 at 500 MHz, model | -28.6 dB | -21.1 dB | -36.2 dB |
+| Noise figure at 500 MHz, model | 3.78 dB | 3.4 dB | 4.08 dB |
+| IIP3, tones at 500 and 510 MHz, model | -10.9 dBm | -14.3 dBm | -8.24 dBm |
+| Input P1dB at 500 MHz, model | -20.9 dBm | -24.4 dBm | -18.1 dBm |
+| S21 at 500 MHz, low range, model | 5.78 dB | 15.8 dB | 2.96 dB |
+| Noise figure at 500 MHz, low range, model | 12.2 dB | 3.74 dB | 15.6 dB |
+| Input P1dB at 500 MHz, low range, model | -13.1 dBm | -24.1 dBm | -9.72 dBm |
+| Stage 1 transconductance, M1 and MP1 | 87.2 mS | 74.9 mS | 105 mS |
+| Stage 2 transconductance, M2 and MP2 | 16.4 mS | 14.5 mS | 18.9 mS |
+| Stage 3 transconductance, M3 | 4.47 mS | 4.36 mS | 4.65 mS |
+| Feedback resistance | 502 ohm | 553 ohm | 445 ohm |
+| Feedback capacitance, Cf with the core's own | 315 fF | 354 fF | 278 fF |
+| Gain A from in to y, from the stages alone | 10.6 | 11.2 | 9.39 |
 <!-- end model -->
 
-The planted fault tests/faults/buffer_sink_net.patch feeds the buffer's sink from n1 instead of n2 in cir/ibawave.spice. The whole chain then loses about 5 dB of S21 at tt, while the model, built from the blocks, does not share the slip, so model_agree fails.
+Against the transistors, the model's S21 reads 0.17 dB low at each corner. Its IIP3 reads 1.6 dB above the two-tone record's -12.5 dBm at tt and 1.2 dB above its -15.5 dBm at ss (doc/twotone.md, which sets the two side by side from one run), and its P1dB lies within 1.2 dB of the compression bench's (-21.9, -24.5 and -19.3 dBm at tt, ss and ff in the sign-off run). The stages' output and cross terms matter here: with the transconductances' own cubics alone, an earlier form of the model read 3.4 dB above the transistors' IIP3 at tt.
+
+The planted fault tests/faults/buffer_sink_net.patch feeds the buffer's sink from n1 instead of n2 in cir/ibawave.spice. The whole chain then loses about 5 dB of S21 at tt (11.6 dB against the model's 16.7 dB, from `signoff sim signoff/ibawave.toml model --corner tt` on a copy with the patch applied), while the model, built from the blocks, does not share the slip, so model_agree fails. The sign-off run's faults check applies the patch and finds the row failed.

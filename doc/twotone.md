@@ -12,14 +12,14 @@ ibawave.twotone takes the output amplitude at 490, 500, 510 and 520 MHz at each 
 
 ## Results
 
-This page is written by `python -m ibawave.twotone_record` from the run of `signoff sim benches/twotone/twotone.toml twotone --corner tt,ss --samples 0 -j 2 --out build/signoff/twotone`, which `make twotone` starts.
+This page is written by `python -m ibawave.twotone_record` from the run of `signoff sim benches/twotone/twotone.toml twotone model --corner tt,ss --samples 0 -j 2 --out build/signoff/twotone`, which `make twotone` starts.
 
 | Corner | Conditions | IIP3, transistors | IM3 slope | IIP3 spread across the levels | IIP3, model |
 |---|---|---|---|---|---|
-| tt | 1.8 V, 27 C | -12.5 dBm | 3.02 | 0.18 dB | not run |
-| ss | 1.62 V, -40 C, res high, cap high | -15.5 dBm | 3.02 | 0.30 dB | not run |
+| tt | 1.8 V, 27 C | -12.5 dBm | 3.02 | 0.18 dB | -10.9 dBm |
+| ss | 1.62 V, -40 C, res high, cap high | -15.5 dBm | 3.02 | 0.30 dB | -14.3 dBm |
 
-The lowest IIP3 on transistors is -15.5 dBm, at ss, 7.5 dB short of the stretch of -8 dBm, so the stretch is not met on transistors. The highest empty bin lies at least 58 dB below the products at every level, least at tt. The run holds no model figure (iip3), so the model column reads not run.
+The lowest IIP3 on transistors is -15.5 dBm, at ss, 7.5 dB short of the stretch of -8 dBm, so the stretch is not met on transistors. The highest empty bin lies at least 58 dB below the products at every level, least at tt.
 
 The levels, with the gain of the weaker tone and the stronger product against it:
 
