@@ -106,9 +106,9 @@ intermediate drawings, except where a row of the sign-off run is named.
    * - Q3
      - A signed model error passes the agreement row however low the model reads.
      - minor
-     - s21_error_db will be the magnitude of the difference, tested with the model above and below
-       the transistors. The model is not built yet.
-     - pending (model bench)
+     - s21_error_db is the magnitude of the difference, tested with the model above and below the
+       transistors.
+     - row model_agree at every corner; tests/test_characterise.py
    * - D1
      - K fell to 0.05 between 2.3 and 5.5 GHz, where S11 came close to 0 dB.
      - serious
