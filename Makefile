@@ -57,9 +57,9 @@ crossings: venv
 	-signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md crossings build/signoff/crossings/spec/values.csv $(subst $(comma), ,$(CROSSINGS))
 
-# The two-tone record stays outside CI, because its transient takes about 6 minutes a corner. The model bench
-# runs beside it, so that the record can set the model's IIP3 beside the transistors'.
-# A corner whose measurement fails makes signoff sim exit non-zero. The record says why, so make carries on.
+# the two-tone record stays outside CI, because its transient takes about 6 minutes a corner; the model bench
+# runs beside it, so that the record can set the model's IIP3 beside the transistors'. a corner whose
+# measurement fails makes signoff sim exit non-zero, and the record says why, so make carries on
 TWOTONE := signoff sim benches/twotone/twotone.toml twotone model --corner tt,ss --samples 0 -j 2 --out build/signoff/twotone
 
 twotone: venv

@@ -8,8 +8,8 @@ vlow range 0 0
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
 
-* Each level is held 550 ns and its last 400 ns, four periods of the 10 MHz spacing, are measured.
-* The first 150 ns let the 1 nF output capacitor and the input's 100 pF settle after each step.
+* each level is held 550 ns and its last 400 ns, four periods of the 10 MHz spacing, are measured.
+* the first 150 ns let the 1 nF output capacitor and the input's 100 pF settle after each step.
 .param start_dbm=-50 step_db=5 levels=4 settle=150n window=400n hold={settle + window}
 
 * two equal tones, each of 20 mV peak EMF at -30 dBm available from 50 ohm
@@ -29,7 +29,7 @@ rload load 0 50
 .control
 save v(emf) v(load) v(window)
 
-* The step is held at 20 ps for the spectrum. A 10 ps step moved each level's IIP3
+* the step is held at 20 ps for the spectrum. a 10 ps step moved each level's IIP3
 * by at most 0.03 dB at tt and ss and took twice as long.
 tran 20p $&stop 0 20p
 wrdata twotone.txt v(emf) v(load) v(window)
