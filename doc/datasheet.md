@@ -95,7 +95,7 @@ Each row below is missed or not measured in this run. It is listed with its figu
 These open items of signoff/pending are not rows:
 
 - crossings-noise: the noise figure is 5.27 dB at ff, 1.62 V and 85 C on the extracted core, over 5 dB, and 5.01 dB already at 200 MHz; three recorded attempts in doc/attempts/noise.md (doc/crossings.md).
-- crossings-low-range: the low range does not switch in at ss, 1.62 V, -40 C with low passives, as at the ss corner (doc/crossings.md).
+- crossings-low-range: the low range does not switch in at ss, 1.62 V, -40 C with low passives, as at the ss corner: a step of 0.95 dB on the extracted core against 10 to 14 dB (doc/crossings.md, attempts in doc/attempts/range.md).
 - stretch-iip3: a stretch row, printed and gating nothing: IIP3 is missed on the model (doc/model.md) and on the transistors (doc/twotone.md), -12.5 dBm at tt and -15.5 dBm at ss on the transistors against -8 dBm.
 - stretch-nf_typ: a stretch row, printed and gating nothing: the noise figure at tt is 4.34 dB against the 4 dB stretch; the noise budget at this loop gain is 4.3 dB at tt (ibawave architecture, Noise).
 
