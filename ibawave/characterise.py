@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ibawave import model
+from ibawave.results import replace_block
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = model.BOLTZMANN
@@ -312,7 +313,6 @@ def record(run, corners=("tt", "ss", "ff")):
 
 
 def write_record(arguments):
-    from ibawave.results import replace_block
     if len(arguments) != 3:
         print("usage: python -m ibawave.characterise --record RUN FILE", file=sys.stderr)
         return 2

@@ -18,6 +18,11 @@ def read(path):
     return time, emf, out, window
 
 
+def available_power_dbm(emf_peak):
+    """Available power of a tone of this peak EMF behind the source resistance."""
+    return 10 * np.log10(emf_peak ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)
+
+
 def windows(grid, marker):
     """Start and end times of each stretch where the marker is high."""
     high = (marker > 0.5).astype(int)
@@ -54,7 +59,7 @@ def levels(time, emf, out, marker, frequency):
             raise ValueError(f"the source tone changes inside {where}")
 
         emf_peak = np.mean(source)
-        power.append(10 * np.log10(emf_peak ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3))
+        power.append(available_power_dbm(emf_peak))
         # the load sees half the EMF when matched, so this is the transducer gain
         gain.append(20 * np.log10(2 * np.mean(load) / emf_peak))
         drift.append(tone.drift_db(load))

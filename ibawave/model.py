@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ibawave.compression import available_power_dbm
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 RS = 50.0
@@ -162,10 +164,6 @@ def two_tone(blocks, f1, f2, amplitude):
     first = _first_order(blocks, (f1, f2, -f2), amplitude)
     third = _third_order(blocks, first, f1, f1, -f2)
     return load_voltage(blocks, first[f1], f1), load_voltage(blocks, third, 2 * f1 - f2)
-
-
-def available_power_dbm(amplitude):
-    return 10 * np.log10(amplitude ** 2 / (8 * RS) / 1e-3)
 
 
 def iip3_dbm(blocks, f1=500e6, f2=510e6, amplitude=1e-3):

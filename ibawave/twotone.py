@@ -1,15 +1,13 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from ibawave import read_wrdata
-from ibawave.compression import windows
+from ibawave.compression import available_power_dbm, read, windows
 
 LOWER_TONE = 500e6
 UPPER_TONE = 510e6
 SPACING = UPPER_TONE - LOWER_TONE
 LOWER_PRODUCT = 2 * LOWER_TONE - UPPER_TONE
 UPPER_PRODUCT = 2 * UPPER_TONE - LOWER_TONE
-SOURCE_RESISTANCE = 50.0
 
 SAMPLES_PER_SPACING = 10000
 MAX_STEP = 25e-12
@@ -21,13 +19,6 @@ FLOOR_MARGIN_DB = 20.0
 SLOPE = 3.0
 SLOPE_TOLERANCE = 0.3
 IIP3_SPREAD_DB = 1.0
-
-
-def read(path):
-    """Time, source EMF, load voltage and window marker from
-    `wrdata FILE v(emf) v(load) v(window)`."""
-    time, (emf, out, window) = read_wrdata(path, 3)
-    return time, emf, out, window
 
 
 def spectrum(time, values, start, periods):
@@ -63,10 +54,6 @@ def empty_bins(frequency, periods):
     return between & (offset > 1) & (offset < periods - 1)
 
 
-def power_dbm(emf_peak):
-    return 10 * np.log10(emf_peak ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)
-
-
 def level(time, emf, out, start, periods):
     """One level's input per tone (dBm), the weaker tone's gain (dB), the stronger
     product against the weaker tone (dBc), the empty bins' highest level against
@@ -95,7 +82,7 @@ def level(time, emf, out, start, periods):
     fundamental = min(tones)
     product = max(products)
     floor = np.max(load[empty_bins(frequency, periods)])
-    return (float(power_dbm((source_lower + source_upper) / 2)),
+    return (float(available_power_dbm((source_lower + source_upper) / 2)),
             float(20 * np.log10(min(gains))),
             float(20 * np.log10(product / fundamental)),
             float(20 * np.log10(floor / fundamental)) if floor > 0 else -np.inf,

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import shlex
 import sys
 import tomllib
@@ -11,7 +10,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ibawave import twotone  # noqa: E402
+from ibawave import results, twotone  # noqa: E402
 
 BENCH = "twotone"
 TRANSISTOR_ROW = "iip3_transistors"
@@ -47,19 +46,10 @@ def stretch_bar(limits=LIMITS):
 
 
 def read_rows(path):
-    """Value of each row at each corner from a run's spec/values.csv."""
+    """Value of each row at each place from a run's spec/values.csv."""
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row, where and value columns")
-        for record in reader:
-            if record["value"] == "":
-                continue
-            try:
-                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-            except ValueError:
-                raise ValueError(f"{path}: row {record['row']} has the value {record['value']!r}") from None
+    for row, where, value in results.records(path):
+        values.setdefault(row, {})[where] = value
     return values
 
 
@@ -114,7 +104,7 @@ def plot(record, path):
         _, source = twotone.spectrum(time, emf, start, periods)
         shown = (frequency >= PLOT_SPAN[0]) & (frequency <= PLOT_SPAN[1])
         power = 10 * np.log10(np.maximum(amplitude[shown], 1e-12) ** 2 / (2 * LOAD_RESISTANCE) / 1e-3)
-        tone_dbm = twotone.power_dbm(twotone.at(frequency, source, twotone.LOWER_TONE))
+        tone_dbm = twotone.available_power_dbm(twotone.at(frequency, source, twotone.LOWER_TONE))
         axes.plot(frequency[shown] / 1e6, power, marker=".", markersize=3, linewidth=0.8,
                   label=f"{tone_dbm:.0f} dBm per tone")
 
