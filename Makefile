@@ -1,5 +1,5 @@
 PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python
+PYTHON_EXE ?= python3
 VENV := .venv
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -88,7 +88,7 @@ The netlists are hand-written, with the reason for each size beside the device. 
 
 ## Building and checking
 
-The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 3 with venv, a Python with KLayout's klayout module (PYTHON_EXE, by default /opt/eda/bin/python), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
+The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 3 with venv, a Python with KLayout's klayout module (PYTHON_EXE, python3 when it is unset), and the sign-off command `signoff`, which is installed on the project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
