@@ -40,7 +40,7 @@ review: venv
 	@for bench in op loop contributions wake_high; do signoff sim benches/review/review.toml $$bench --corner tt || exit 1; done
 
 blocks: venv
-	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done
+	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block lna_bias_levels; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done
 
 # a run other than a whole signoff run names its command in RUN_COMMAND
 datasheet: venv

@@ -71,7 +71,7 @@ From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's an
 | vdd | supply | 1.62 to 1.98 V | supply |
 | vss | supply | 0 V | ground |
 
-The logic levels leave 0.2 V beyond the switching points of the two inputs, which a scratch DC sweep of lna_bias's input gates through the sign-off header, not kept as a bench, put at 0.74 to 0.98 V for en and 0.70 to 0.86 V for low_gain across ss at 1.62 V, tt and ff at 1.98 V. No sign-off bench drives en or low_gain between the rails.
+The logic levels leave 0.2 V beyond the switching points of the two inputs, which `make blocks` (bench lna_bias_levels, benches/block/lna_bias_levels.sp) puts at 0.74 to 0.98 V for en and 0.70 to 0.86 V for low_gain across ss at 1.62 V, tt and ff at 1.98 V. No sign-off bench drives en or low_gain between the rails.
 
 ## Blocks
 
@@ -97,7 +97,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make check` | runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in signoff/ |
 | `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
 | `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, noise contributions, wake from a forced high state |
-| `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff |
+| `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff, and the switching points of en and low_gain in lna_bias |
 | `make datasheet` | writes doc/datasheet.md, its plots in doc/plots/ and the first results table above from the last `make check` run (RUN and RUN_COMMAND name another) |
 | `make results` | does what `make datasheet` does, then writes the low range's table above after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
