@@ -245,24 +245,28 @@ wrdata {name}.txt {columns}
     return fits
 
 
-def blocks(env, levels, state="high"):
-    """The model's blocks at this corner, from the block runs."""
-    kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+def block(env, name, levels, fits, state="high"):
+    """One block of the model at this corner, from its runs."""
+    _, ports, _ = BLOCKS[name]
+    admittance, noise = small_signal(env, name, levels, state)
+    sources = [((p,), density) for p, density in noise.items()]
+    if name == "core":
+        # rf's noise reaches in and y as one branch current, so it is taken out of both ports' figures
+        kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+        feedback = -admittance[min(admittance, key=lambda f: abs(f - 500e6))][0, 3].real
+        branch = 4 * BOLTZMANN * kelvin * feedback
+        sources = [((p,), density - branch if p in ("in", "y") else density) for p, density in noise.items()]
+        sources.append((("in", "y"), branch))
+    nonlinear = [term for owner, output, _ in STAGES if owner == name for term in fits[output]]
+    return model.Block(ports, admittance, sources, nonlinear)
+
+
+def blocks(env, levels):
+    """The model's blocks in the high and the low range. Only lna_range differs between them, so the
+    core and the buffer are run once."""
     fits = large_signal(env, levels)
-    made = []
-    for block in ("core", "buffer", "range"):
-        _, ports, _ = BLOCKS[block]
-        admittance, noise = small_signal(env, block, levels, state if block == "range" else "high")
-        sources = [((p,), density) for p, density in noise.items()]
-        if block == "core":
-            # rf's noise reaches in and y as one branch current, so it is taken out of both ports' figures
-            feedback = -admittance[min(admittance, key=lambda f: abs(f - 500e6))][0, 3].real
-            branch = 4 * BOLTZMANN * kelvin * feedback
-            sources = [((p,), density - branch if p in ("in", "y") else density) for p, density in noise.items()]
-            sources.append((("in", "y"), branch))
-        nonlinear = [term for owner, output, _ in STAGES if owner == block for term in fits[output]]
-        made.append(model.Block(ports, admittance, sources, nonlinear))
-    return made
+    shared = [block(env, name, levels, fits) for name in ("core", "buffer")]
+    return {state: shared + [block(env, "range", levels, fits, state)] for state in ("high", "low")}
 
 
 def s21_error_db(model_db, transistor_db):
@@ -332,8 +336,8 @@ def main(arguments=None):
     try:
         env = environment()
         levels, transistor_s21 = chain(env)
-        high = blocks(env, levels, "high")
-        low = blocks(env, levels, "low")
+        made = blocks(env, levels)
+        high, low = made["high"], made["low"]
     except (RuntimeError, ValueError, OSError) as error:
         print(f"ibawave.characterise: {error}", file=sys.stderr)
         return 1
