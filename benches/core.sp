@@ -11,11 +11,11 @@ vlow range 0 0
 rlow range low_gain 50
 
 xref vdd 0 pd iref lna_ref
-xbias vdd 0 en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret0 vret1 vret2 vyp lg lgb lna_bias
-xdut vdd 0 in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lna_core
+xbias vdd 0 en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 vyp lg lgb lna_bias
+xdut vdd 0 in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lg lgb lna_core
 
-* the range shunts stay in the deck, switched off, because their switches load in, n1 and n2 as in the amplifier
-xrange vdd 0 in n1 n2 vret0 vret1 vret2 lg lgb lna_range
+* the termination stays in the deck, switched off, because its devices load in as in the amplifier
+xrange vdd 0 in vbp1 lg lgb lna_range
 xbuffer vdd 0 y n2 out vbnb lna_buffer
 
 * bench coupling

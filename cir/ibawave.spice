@@ -6,9 +6,9 @@
 
 .subckt ibawave rfin rfout en low_gain vdd vss
 xref vdd vss pd iref lna_ref
-xbias vdd vss en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret0 vret1 vret2 vyp lg lgb lna_bias
-xcore vdd vss rfin n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lna_core
-xrange vdd vss rfin n1 n2 vret0 vret1 vret2 lg lgb lna_range
+xbias vdd vss en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 vyp lg lgb lna_bias
+xcore vdd vss rfin n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lg lgb lna_core
+xrange vdd vss rfin vbp1 lg lgb lna_range
 xbuffer vdd vss y n2 rfout vbnb lna_buffer
 
 * wire estimates between blocks
@@ -22,7 +22,6 @@ cwvbp2 vbp2 vss 10f
 cwvbp3 vbp3 vss 10f
 cwvbnl vbnl vss 10f
 cwvbnb vbnb vss 10f
-cwvret0 vret0 vss 10f
 cwvret1 vret1 vss 10f
 cwvret2 vret2 vss 10f
 cwvyp vyp vss 10f

@@ -1,4 +1,4 @@
-.subckt lna_bias vdd vss en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret0 vret1 vret2 vyp lg lgb
+.subckt lna_bias vdd vss en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 vyp lg lgb
 
 * enable buffer
 xmen1n enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,14 +32,26 @@ xmpbp preb pre vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 p
 
 * range select
 * lg is high only while awake, past pre and asked for, so every wake starts in the high range
-xmlg1 lgb low_gain lgm1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlg1 lgx low_gain lgm1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlg2 lgm1 preb lgm2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlg3 lgm2 awake vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlg4 lgb low_gain vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlg5 lgb preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlg6 lgb awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlg7 lg lgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ lg and lgb each drive about 40 fF of switch gates
-xmlg8 lg lgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmlg4 lgx low_gain vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg5 lgx preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg6 lgx awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* range drivers
+* lg carries the gates of mp1's 2.4 mm source switch and the low range's nmos switches, lgb those of
+* m1's source switch and the pmos switches, some picofarads each, so each gets a tapered chain
+xmlg7 lga lgx vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlg8 lga lgx vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmlg9 lgc lga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmlg10 lgc lga vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmlg11 lg lgc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmlg12 lg lgc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmlg13 lgd lgx vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmlg14 lgd lgx vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmlg15 lgb lgd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmlg16 lgb lgd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * reference input
 xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a long finger: the mirrors into the masters set the spread of every stage current under mismatch
@@ -96,9 +108,6 @@ xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * each is a one-unit diode at one unit current, in the shape of the device whose gate its port faces,
 * so the load or shunt returned to it carries no current. the returns must stay ac grounds down to
 * 100 mhz: vret0 has 30 pf of nmos capacitor (44 fingers of 20 um by 4 um), vret1 and vret2 60 pf.
-xmpr0 vret0 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnr0 vret0 vret0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcr0 vss vret0 vss vss sky130_fd_pr__nfet_01v8 l=4 w=880 nf=44 ad=127.6 as=133.4 pd=905 ps=946
 xmpr1 vret1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
@@ -111,9 +120,6 @@ xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 
 * diode, so it charges its capacitor within pre at the level that it keeps afterwards. the switches
 * sit at the rails, where they have full gate drive and drop little.
 xmbs vboost preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.77
-xmbp0 vret0 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmbw0 bs0 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xmbn0 vret0 vret0 bs0 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 xmbp1 vret1 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmbw1 bs1 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xmbn1 vret1 vret1 bs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
@@ -144,7 +150,6 @@ xmsm3 vbp3m awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.5
 xmsn0 iref pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnl vbnl pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnb vbnb pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsr0 vret0 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr1 vret1 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsr2 vret2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -158,6 +163,10 @@ cwiref iref vss 5f
 cwpreb preb vss 5f
 cwnl vbnl vss 3f
 cwnb vbnb vss 3f
+cwlgx lgx vss 3f
+cwlga lga vss 3f
+cwlgc lgc vss 5f
+cwlgd lgd vss 5f
 cwlg lg vss 5f
 cwlgb lgb vss 5f
 cwm3 vbp3m vss 5f

@@ -1,12 +1,19 @@
-.subckt lna_core vdd vss in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb
+.subckt lna_core vdd vss in n1 n2 y vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lg lgb
 
 * gain devices
 * an nmos unit is one 2 um finger at l 0.15 um carrying one unit current, the reference's own device,
 * so its gm tracks 1/rb. a pmos unit carries one unit current in the finger shape of its line's master.
 
 * stage 1
-xm1 n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=148 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04 $ 74 units, 5.6 mA, set by the noise figure
-xmp1 n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=1184 nf=74 ad=171.68 as=176.32 pd=1205.46 ps=1238.04 $ 74 units of 16 um: at m1's current it gives more gm than m1 at about a third of its drain noise
+* 74 unit pairs, 5.6 mA, set by the noise figure. mp1's units are 16 um: at m1's current they give
+* more gm than m1 at about a third of its drain noise. the low range keeps 12 pairs and switches the
+* other 62 off at their sources, so no dc level moves and no switch channel sits at mid-rail.
+xm1k n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmp1k n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+xm1s n1 in s1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=130 nf=65 ad=19.14 as=19.14 pd=151.14 ps=151.14
+xmp1s n1 g1 s1p vdd sky130_fd_pr__pfet_01v8 l=0.18 w=1040 nf=65 ad=153.12 as=153.12 pd=1075.14 ps=1075.14
+xsw1n s1n lgb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=80 ad=58.0 as=59.45 pd=423.2 ps=433.78 $ on in the high range
+xsw1p s1p lg vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2400 nf=240 ad=348.0 as=350.9 pd=2469.6 ps=2490.18 $ on in the high range
 xcc1a in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 4 pF in two halves against about 1.5 pF of mp1 gate
 xcc1b in g1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xrg1 g1 vbp1 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ about 11 kohm, a corner near 3 MHz with cc1
@@ -42,6 +49,14 @@ xr2j n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 * stage 3
 xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ fourteen 2 um fingers at l 0.5 um: the low gm per current lowers the noise at y, and 0.95 mA carries the source current at -25 dBm
 xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units of 4 um, fourteen for m3 and six for the level shift
+
+* stage 3 extension
+* the low range adds half as many again of m3's fingers and mp3's units, since its loop is weaker and
+* y carries more of the source current
+xm3x y n2 s3n vss sky130_fd_pr__nfet_01v8 l=0.5 w=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xmp3x y vbp3 s3p vdd sky130_fd_pr__pfet_01v8 l=0.18 w=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xsw3n s3n lg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ on in the low range
+xsw3p s3p lgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ on in the low range
 
 * feedback and level shift
 xrfa y in vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ rf, two load units in parallel, 500 ohm, with a loop gain near 12 sets the input match

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vlow low_gain 0 0
 xref vdd 0 pd iref lna_ref
-xbias vdd 0 en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret0 vret1 vret2 vyp lg lgb lna_bias
+xbias vdd 0 en low_gain iref pd pre preb vbp1 vbp2 vbp3 vbnl vbnb vret1 vret2 vyp lg lgb lna_bias
 
 * en is swept with low_gain low, then low_gain with en high, and each input's first gate is read
 * where it crosses half the supply
