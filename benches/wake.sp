@@ -15,13 +15,22 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 
+.csparam supply = {vdd}
+
 .control
 save v(emf) v(load) v(en) v(xdut.pre)
+* high range
 tran 20p 1000n 0 20p
 wrdata wake.txt v(emf) v(load) v(en)
 meas tran en_rise when v(en)=0.8 rise=1
 meas tran pre_fall when v(xdut.pre)=0.8 fall=last
 let pre_ns = (pre_fall - en_rise) * 1e9
 echo "pre_ns = $&pre_ns"
+
+* low range, asked for from the start: lna_bias holds the high range through pre and switches to
+* the low range after it, so the low range's own settling is counted
+alter vlow dc = $&supply
+tran 20p 1000n 0 20p
+wrdata wake_low.txt v(emf) v(load) v(en)
 .endc
 .end

@@ -1,9 +1,15 @@
+from pathlib import Path
+
 import numpy as np
 
-from ibawave import from_file, noise, read_wrdata, sparam, tone
+from ibawave import at_frequency, from_file, in_band, noise, read_wrdata, sparam, tone
 
 MIN_STEP_DB = 1.0
 EDGE_TIME = 1e-9
+# the step is also given at the band's ends, beside range_step_db at 500 MHz
+STEP_FREQUENCIES = {"100m": 100e6, "900m": 900e6}
+# the two sweeps must share their points, within ngspice's printed rounding
+GRID_TOLERANCE = 1e-6
 
 
 def read(path):
@@ -64,6 +70,30 @@ def network_figures(path):
     return sparam.figures(sparam.read(path))
 
 
+def s21_db(path):
+    """Frequencies and S21 in dB of a Touchstone file."""
+    network = sparam.read(path)
+    return network.f, sparam.decibels(network.s[:, 1, 0])
+
+
+def step_figures(high_path, low_path):
+    """Fall of S21 from the high range to the low at 100 and 900 MHz, and its smallest and largest
+    value across the band on the files' own points, with the band's ends interpolated."""
+    frequency, high = from_file(high_path, s21_db)
+    low_frequency, low = from_file(low_path, s21_db)
+    if len(low_frequency) != len(frequency) or not np.allclose(
+            low_frequency, frequency, rtol=GRID_TOLERANCE, atol=0):
+        raise ValueError(f"{high_path.name} and {low_path.name} are not swept on the same "
+                         f"frequency points")
+    step = high - low
+    across = in_band(frequency, step, sparam.BAND)
+    figures = {f"range_step_{name}_db": float(at_frequency(frequency, step, at))
+               for name, at in STEP_FREQUENCIES.items()}
+    figures["range_step_min_db"] = float(np.min(across))
+    figures["range_step_max_db"] = float(np.max(across))
+    return figures
+
+
 def noise_figures(path):
     return noise.figures(*noise.read(path))
 
@@ -82,10 +112,12 @@ def figures(high_path, low_path, noise_path, record_path, frequency):
             f"{low['s21_500m_db']:.2f} dB with it high, a step of {step:.2f} dB, so low_gain "
             f"does not select a range at least {MIN_STEP_DB:g} dB lower")
 
+    steps = step_figures(Path(high_path), Path(low_path))
     noise_low = from_file(noise_path, noise_figures)
     rise, fall = from_file(record_path, record_figures, frequency)
     return {
         "range_step_db": step,
+        **steps,
         "range_s21_db": low["s21_500m_db"],
         "range_s11_max_db": low["s11_max_db"],
         "range_k_min": low["k_min"],

@@ -4,16 +4,22 @@ import sys
 from pathlib import Path
 
 from ibawave import compression, noise, sparam, tone, twotone
-from ibawave import low_range
+from ibawave import from_file, low_range
 
-FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"], "wake": ["wake.txt"],
-         "rewake": ["wake.txt"], "upset": ["upset.txt"],
+FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"],
+         "wake": ["wake.txt", "wake_low.txt"], "rewake": ["wake.txt", "wake_low.txt"],
+         "upset": ["upset.txt"],
          "compression": ["compression_high.txt", "compression_low.txt"],
          "range": ["range_high.s2p", "range_low.s2p", "range_noise.txt", "range.txt"],
          "twotone": ["twotone.txt"]}
 RENAMED = {
     "rewake": {"wake_ns": "rewake_ns", "tone_gain_db": "rewake_gain_db"},
     "upset": {"wake_ns": "upset_recover_ns", "tone_gain_db": "upset_gain_db"},
+}
+# the second record of the wake benches, in the low range, and the figures taken from it
+LOW_RANGE = {
+    "wake": {"wake_ns": "wake_low_ns", "tone_gain_db": "tone_gain_low_db"},
+    "rewake": {"wake_ns": "rewake_low_ns", "tone_gain_db": "rewake_gain_low_db"},
 }
 TONE_FREQUENCY = 500e6
 
@@ -30,9 +36,19 @@ def measure(bench, paths):
         return noise.figures(*noise.read(path))
     if bench == "twotone":
         return twotone.figures(path)
-    figures = tone.figures(*tone.read(path), TONE_FREQUENCY)
+    if bench not in LOW_RANGE:
+        figures = tone_figures(path)
+    else:
+        # two records, so each error names its file
+        figures = from_file(path, tone_figures)
+        low = from_file(paths[1], tone_figures)
+        figures.update({new: low[name] for name, new in LOW_RANGE[bench].items()})
     names = RENAMED.get(bench, {})
     return {names.get(name, name): value for name, value in figures.items()}
+
+
+def tone_figures(path):
+    return tone.figures(*tone.read(path), TONE_FREQUENCY)
 
 
 def main(arguments=None):

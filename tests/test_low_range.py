@@ -3,7 +3,8 @@ import shutil
 import numpy as np
 import pytest
 
-from cases.make_cases import LOW_S11, LOW_S21_DB, S12_DB, S22, wrdata_text
+from cases.make_cases import (LOW_S11, LOW_S21_DB, S12_DB, S22, step_falling, step_rising,
+                              wrdata_text)
 from conftest import parse_figures
 from ibawave import low_range
 
@@ -122,10 +123,15 @@ def test_post_prints_figures(cases, tmp_path, run_post, taus):
 
     assert code == 0, err
     figures = parse_figures(out)
-    assert set(figures) == {"range_step_db", "range_s21_db", "range_s11_max_db", "range_k_min",
-                            "range_delta_max", "range_nf_max_db", "range_switch_ns",
-                            "range_rise_ns", "range_fall_ns"}
+    assert set(figures) == {"range_step_db", "range_step_100m_db", "range_step_900m_db",
+                            "range_step_min_db", "range_step_max_db", "range_s21_db",
+                            "range_s11_max_db", "range_k_min", "range_delta_max",
+                            "range_nf_max_db", "range_switch_ns", "range_rise_ns",
+                            "range_fall_ns"}
     assert figures["range_step_db"] == pytest.approx(12.0, abs=0.01)
+    for name in ["range_step_100m_db", "range_step_900m_db", "range_step_min_db",
+                 "range_step_max_db"]:
+        assert figures[name] == pytest.approx(12.0, abs=0.01)
     assert figures["range_s21_db"] == pytest.approx(3.0, abs=0.01)
     assert figures["range_s11_max_db"] == pytest.approx(20 * np.log10(LOW_S11), abs=0.01)
     k, delta = low_range_stability()
@@ -140,6 +146,72 @@ def test_post_prints_figures(cases, tmp_path, run_post, taus):
     assert figures["range_fall_ns"] == pytest.approx(fall, abs=1.0)
     assert figures["range_switch_ns"] == pytest.approx(max(rise, fall), abs=1.0)
     assert abs(rise - fall) > 50
+
+
+# high file, low file, and the step at 100, 500 and 900 MHz, its smallest and its largest
+STEP_CASES = {
+    "rising": ("range_flat_high.s2p", "range_rising_low.s2p",
+               (step_rising(100e6), 12.0, 14.0, step_rising(100e6), 14.0)),
+    "falling": ("range_falling_high.s2p", "range_flat_low.s2p",
+                (step_falling(100e6), 12.0, 9.0, 9.0, step_falling(100e6))),
+    "dip and peak inside": ("range_dip_high.s2p", "range_flat_low.s2p",
+                            (12.0, 12.0, 12.0, 8.0, 15.0)),
+}
+
+
+def test_step_cases_differ_enough():
+    # the known answers are far apart, so a factor of 2 or a swapped sign cannot pass
+    assert step_rising(100e6) == pytest.approx(6.524, abs=1e-3)
+    assert step_falling(100e6) == pytest.approx(20.214, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", STEP_CASES)
+def test_step_across_the_band(cases, case):
+    high, low, (at_100m, at_500m, at_900m, smallest, largest) = STEP_CASES[case]
+    figures = low_range.step_figures(cases / high, cases / low)
+
+    assert set(figures) == {"range_step_100m_db", "range_step_900m_db", "range_step_min_db",
+                            "range_step_max_db"}
+    assert figures["range_step_100m_db"] == pytest.approx(at_100m, abs=0.01)
+    assert figures["range_step_900m_db"] == pytest.approx(at_900m, abs=0.01)
+    assert figures["range_step_min_db"] == pytest.approx(smallest, abs=0.01)
+    assert figures["range_step_max_db"] == pytest.approx(largest, abs=0.01)
+
+
+@pytest.mark.parametrize("case", STEP_CASES)
+def test_post_prints_the_step_across_the_band(cases, tmp_path, run_post, case):
+    high, low, (at_100m, at_500m, at_900m, smallest, largest) = STEP_CASES[case]
+    write_folder(tmp_path, cases, high=high, low=low)
+    code, out, err = run_post("range", tmp_path)
+
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert figures["range_step_db"] == pytest.approx(at_500m, abs=0.01)
+    assert figures["range_step_100m_db"] == pytest.approx(at_100m, abs=0.01)
+    assert figures["range_step_900m_db"] == pytest.approx(at_900m, abs=0.01)
+    assert figures["range_step_min_db"] == pytest.approx(smallest, abs=0.01)
+    assert figures["range_step_max_db"] == pytest.approx(largest, abs=0.01)
+    # the low range's own figures come from the low range's file
+    assert figures["range_s21_db"] == pytest.approx(15.0 - at_500m, abs=0.01)
+
+
+def test_swapped_tilted_ranges_fail_by_sign(cases, tmp_path, run_post):
+    write_folder(tmp_path, cases, high="range_rising_low.s2p", low="range_flat_high.s2p")
+    code, out, err = run_post("range", tmp_path)
+
+    assert code != 0
+    assert out == ""
+    assert "a step of -12.00 dB" in err
+
+
+def test_ranges_on_different_points_fail(cases, tmp_path, run_post):
+    # 10 points a decade against 50, with the same 12 dB step
+    write_folder(tmp_path, cases, high="known_gain.s2p", low="range_flat_low.s2p")
+    code, out, err = run_post("range", tmp_path)
+
+    assert code != 0
+    assert out == ""
+    assert "range_high.s2p and range_low.s2p are not swept on the same frequency points" in err
 
 
 def test_swapped_ranges_fail_by_sign(cases, tmp_path, run_post):
@@ -161,10 +233,17 @@ def test_equal_ranges_fail(cases, tmp_path, run_post):
 
 
 @pytest.mark.parametrize("damage", ["missing record", "missing noise", "garbled network",
-                                    "garbled record"])
+                                    "garbled record", "missing high network",
+                                    "truncated high network"])
 def test_post_fails_on_bad_input(cases, tmp_path, run_post, damage):
     write_folder(tmp_path, cases)
-    if damage == "missing record":
+    if damage == "missing high network":
+        (tmp_path / "range_high.s2p").unlink()
+        name = "range_high.s2p"
+    elif damage == "truncated high network":
+        shutil.copy(cases / "truncated.s2p", tmp_path / "range_high.s2p")
+        name = "range_high.s2p"
+    elif damage == "missing record":
         (tmp_path / "range.txt").unlink()
         name = "range.txt"
     elif damage == "missing noise":

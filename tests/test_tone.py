@@ -128,44 +128,114 @@ def test_falling_enable_fails():
         tone.figures(time, emf, out, 1.8 - en, FREQUENCY)
 
 
-def write_wake(path, stop=400e-9):
+# the low-range record: the high range's gain while pre holds it, then the low range's
+GAIN_LOW_DB = 3.0
+OUT_LOW = EMF / 2 * 10 ** (GAIN_LOW_DB / 20)
+PRE = 90e-9
+LOW_TAU = 10e-9
+
+
+def held_then_low(after):
+    """Rise toward the high range's tone, then a fall to the low range's tone after pre."""
+    held = exponential(after)
+    at_pre = exponential(PRE)
+    low = OUT_LOW + (at_pre - OUT_LOW) * np.exp(-np.maximum(after - PRE, 0) / LOW_TAU)
+    return np.where(after < PRE, held, low)
+
+
+def low_settling():
+    """Time after the edge for the fall after pre to stay within 0.5 dB of OUT_LOW."""
+    band = 10 ** (0.5 / 20)
+    return PRE + LOW_TAU * np.log((exponential(PRE) / OUT_LOW - 1) / (band - 1))
+
+
+def write_wake(folder, stop=400e-9):
     time, emf, out, en = record(exponential, stop=stop)
-    path.write_text(wrdata_text(time, [emf, out, en], "synthetic wake record"))
+    (folder / "wake.txt").write_text(wrdata_text(time, [emf, out, en], "synthetic wake record"))
+    time, emf, out, en = record(held_then_low, stop=stop)
+    (folder / "wake_low.txt").write_text(
+        wrdata_text(time, [emf, out, en], "synthetic wake record, low range"))
 
 
-def test_post_prints_figures(tmp_path, run_post):
-    write_wake(tmp_path / "wake.txt")
-    code, out, err = run_post("wake", tmp_path)
+def test_low_range_record_has_a_distinct_answer():
+    # the low range's answers are far from the high range's, so swapped files cannot pass
+    assert low_settling() * 1e9 == pytest.approx(127.66, abs=0.01)
+    assert SETTLE_TAUS * TAU * 1e9 == pytest.approx(115.34, abs=0.01)
+
+
+def test_low_range_record():
+    figures = tone.figures(*record(held_then_low), FREQUENCY)
+
+    assert figures["wake_ns"] == pytest.approx(low_settling() * 1e9, abs=1.0)
+    assert figures["tone_gain_db"] == pytest.approx(GAIN_LOW_DB, abs=0.02)
+
+
+NAMES = {
+    "wake": {"wake_ns": "wake_ns", "tone_gain_db": "tone_gain_db",
+             "wake_low_ns": "wake_low_ns", "tone_gain_low_db": "tone_gain_low_db"},
+    "rewake": {"wake_ns": "rewake_ns", "tone_gain_db": "rewake_gain_db",
+               "wake_low_ns": "rewake_low_ns", "tone_gain_low_db": "rewake_gain_low_db"},
+}
+
+
+@pytest.mark.parametrize("bench", NAMES)
+def test_post_prints_figures(tmp_path, run_post, bench):
+    write_wake(tmp_path)
+    code, out, err = run_post(bench, tmp_path)
 
     assert code == 0, err
     figures = parse_figures(out)
-    assert set(figures) == {"wake_ns", "tone_gain_db", "tone_out_mv"}
-    assert figures["wake_ns"] == pytest.approx(SETTLE_TAUS * TAU * 1e9, abs=1.0)
-    assert figures["tone_gain_db"] == pytest.approx(GAIN_DB, abs=0.02)
+    names = NAMES[bench]
+    assert set(figures) == set(names.values()) | {"tone_out_mv"}
+    assert figures[names["wake_ns"]] == pytest.approx(SETTLE_TAUS * TAU * 1e9, abs=1.0)
+    assert figures[names["tone_gain_db"]] == pytest.approx(GAIN_DB, abs=0.02)
+    assert figures["tone_out_mv"] == pytest.approx(OUT * 1e3, rel=2e-3)
+    assert figures[names["wake_low_ns"]] == pytest.approx(low_settling() * 1e9, abs=1.0)
+    assert figures[names["tone_gain_low_db"]] == pytest.approx(GAIN_LOW_DB, abs=0.02)
 
 
+def damage_record(path, damage):
+    text = path.read_text()
+    lines = text.splitlines()
+    fields = lines[100].split()
+    if damage == "truncated":
+        text = text[: len(text) // 2]
+    elif damage == "garbled":
+        fields[3] = fields[3].replace("e", "E+", 1)
+    elif damage == "nan":
+        fields[3] = "nan"
+    else:
+        fields = fields[:4]
+    if damage != "truncated":
+        lines[100] = " ".join(fields)
+        text = "\n".join(lines) + "\n"
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("bench", NAMES)
+@pytest.mark.parametrize("name", ["wake.txt", "wake_low.txt"])
 @pytest.mark.parametrize("damage", ["truncated", "garbled", "nan", "columns", "missing"])
-def test_post_fails_on_bad_input(tmp_path, run_post, damage):
-    path = tmp_path / "wake.txt"
-    if damage != "missing":
-        write_wake(path)
-        text = path.read_text()
-        lines = text.splitlines()
-        fields = lines[100].split()
-        if damage == "truncated":
-            text = text[: len(text) // 2]
-        elif damage == "garbled":
-            fields[3] = fields[3].replace("e", "E+", 1)
-        elif damage == "nan":
-            fields[3] = "nan"
-        else:
-            fields = fields[:4]
-        if damage != "truncated":
-            lines[100] = " ".join(fields)
-            text = "\n".join(lines) + "\n"
-        path.write_text(text)
-    code, out, err = run_post("wake", tmp_path)
+def test_post_fails_on_bad_input(tmp_path, run_post, bench, name, damage):
+    write_wake(tmp_path)
+    path = tmp_path / name
+    if damage == "missing":
+        path.unlink()
+    else:
+        damage_record(path, damage)
+    code, out, err = run_post(bench, tmp_path)
 
     assert code != 0
     assert out == ""
-    assert "wake.txt" in err
+    assert name in err
+
+
+@pytest.mark.parametrize("bench", NAMES)
+def test_low_range_record_that_never_settles_fails(tmp_path, run_post, bench):
+    write_wake(tmp_path)
+    time, emf, out, en = record(lambda after: exponential(after, tau=200e-9))
+    (tmp_path / "wake_low.txt").write_text(wrdata_text(time, [emf, out, en], "unsettled"))
+    code, out, err = run_post(bench, tmp_path)
+
+    assert code != 0
+    assert out == ""
+    assert "wake_low.txt" in err and "never settles" in err

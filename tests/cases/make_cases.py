@@ -16,6 +16,24 @@ POLE = 1e9
 SOURCE_NOISE = np.sqrt(4 * BOLTZMANN * 290 * 50)
 
 
+# steps of the range files, linear in log frequency, so that interpolation is exact
+STEP_DB = 12.0
+DIP_FREQUENCY = 302e6
+DIP_DB = 4.0
+PEAK_FREQUENCY = 603e6
+PEAK_DB = 3.0
+
+
+def step_rising(frequency):
+    """12 dB at 500 MHz, 14 dB at 900 MHz, 6.52 dB at 100 MHz."""
+    return STEP_DB + 2 * np.log10(frequency / 500e6) / np.log10(1.8)
+
+
+def step_falling(frequency):
+    """12 dB at 500 MHz, 9 dB at 900 MHz, 20.21 dB at 100 MHz."""
+    return STEP_DB - 3 * np.log10(frequency / 500e6) / np.log10(1.8)
+
+
 def decade_sweep(start, stop, per_decade):
     count = int(round(np.log10(stop / start) * per_decade)) + 1
     return start * 10 ** (np.arange(count) / per_decade)
@@ -65,6 +83,31 @@ def case_files():
     files["known_gain_low.s2p"] = touchstone_text(
         frequency, flat(LOW_S11, count), flat(-10 ** (LOW_S21_DB / 20), count), s12,
         flat(S22, count), "flat two-port, S21 3 dB, S12 -30 dB, as a low range")
+
+    # the two ranges on one grid of 50 points a decade, as the range bench sweeps them, with a
+    # step of S21 that changes across the band: rising from 100 to 900 MHz in the low range's file,
+    # falling in the high range's, and flat but for a dip and a peak at points inside the band
+    frequency = decade_sweep(10e6, 10e9, 50)
+    count = len(frequency)
+    s12 = flat(10 ** (S12_DB / 20), count)
+
+    def network(s11, s21_db, title):
+        return touchstone_text(frequency, flat(s11, count), -10 ** (s21_db / 20), s12,
+                               flat(S22, count), title)
+
+    flat_db = np.full(count, 1.0)
+    files["range_flat_high.s2p"] = network(S11, S21_DB * flat_db, "flat high range, S21 15 dB")
+    files["range_flat_low.s2p"] = network(LOW_S11, LOW_S21_DB * flat_db,
+                                          "flat low range, S21 3 dB")
+    files["range_rising_low.s2p"] = network(LOW_S11, S21_DB - step_rising(frequency),
+                                            "low range, step rising from 6.52 to 14 dB")
+    files["range_falling_high.s2p"] = network(S11, LOW_S21_DB + step_falling(frequency),
+                                              "high range, step falling from 20.21 to 9 dB")
+    s21_db = S21_DB * flat_db
+    s21_db[np.argmin(np.abs(frequency - DIP_FREQUENCY))] -= DIP_DB
+    s21_db[np.argmin(np.abs(frequency - PEAK_FREQUENCY))] += PEAK_DB
+    files["range_dip_high.s2p"] = network(S11, s21_db, "flat high range, S21 15 dB, with a 4 dB "
+                                          "dip at 302 MHz and a 3 dB peak at 603 MHz")
 
     # damaged copies
     lines = known.splitlines(keepends=True)
