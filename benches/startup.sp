@@ -17,7 +17,7 @@ rload load 0 50
 .ic v(xdut.iref)=0 v(xdut.vbp1)={vdd} v(xdut.vbp2)={vdd} v(xdut.vbp3)={vdd}
 
 .control
-save @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] v(en)
+save @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id] v(en) v(xdut.pre)
 tran 0.1n 400n 0 0.1n
 let iref = @m.xdut.xbias.xmnr.msky130_fd_pr__nfet_01v8[id]
 meas tran iref_final avg iref from=350n to=400n
@@ -29,8 +29,26 @@ let ref_start = (vecmax(late) - ten) * 1e9
 if abs(iref_final) lt 1e-6
   let ref_start = (400n - ten) * 1e9
 end
+
+* iref is kicked when the pre boosts switch off, so ref_start_ns times that kick. the reference's
+* own settling is the same measure taken over the pulse up to 3 ns before its fall, where the kick
+* begins, and a reference still outside there reports the whole record
+meas tran pre_fall when v(xdut.pre)=0.9 fall=last
+let pulse = time lt (pre_fall - 3n)
+let ref_settle = (vecmax(outside * pulse * time) - ten) * 1e9
+if ref_settle lt 0
+  let ref_settle = 0
+end
+if vecmax(outside * pulse * time) ge pre_fall - 4n
+  let ref_settle = (400n - ten) * 1e9
+end
+if abs(iref_final) lt 1e-6
+  let ref_settle = (400n - ten) * 1e9
+end
+
 let iref_ua = abs(iref_final) * 1e6
 echo "ref_start_ns = $&ref_start"
+echo "ref_settle_ns = $&ref_settle"
 echo "iref_ua = $&iref_ua"
 .endc
 .end
