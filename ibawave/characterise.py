@@ -21,16 +21,16 @@ SETTLE = 20e-9
 CHAIN_NODES = {
     "in": "rfin", "n1": "xdut.n1", "n2": "xdut.n2", "y": "xdut.y", "out": "rfout",
     "vbp1": "xdut.vbp1", "vbp2": "xdut.vbp2", "vbp3": "xdut.vbp3", "vbnl": "xdut.vbnl", "vbnb": "xdut.vbnb",
-    "vret0": "xdut.vret0", "vret1": "xdut.vret1", "vret2": "xdut.vret2", "vyp": "xdut.vyp",
+    "vret1": "xdut.vret1", "vret2": "xdut.vret2", "vyp": "xdut.vyp",
     "pd": "xdut.pd", "pre": "xdut.pre", "preb": "xdut.preb", "lg": "xdut.lg", "lgb": "xdut.lgb",
 }
 
 # each block as its cell's ports: the ones held and driven, then the ones tied to an operating-point level
 BLOCKS = {
     "core": ("lna_core", ("in", "n1", "n2", "y"),
-             "vdd 0 {in} {n1} {n2} {y} vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb"),
+             "vdd 0 {in} {n1} {n2} {y} vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre preb lg lgb"),
     "buffer": ("lna_buffer", ("y", "n2", "out"), "vdd 0 {y} {n2} {out} vbnb"),
-    "range": ("lna_range", ("in", "n1", "n2"), "vdd 0 {in} {n1} {n2} vret0 vret1 vret2 lg lgb"),
+    "range": ("lna_range", ("in",), "vdd 0 {in} vbp1 lg lgb"),
 }
 
 # sweep amplitudes near each port's swing at the input P1dB
@@ -101,6 +101,7 @@ def chain(env):
     wiring = [line for line in (ROOT / "cir" / "ibawave.spice").read_text().splitlines()
               if not line.lower().startswith(".include")]
     probes = "\n".join(f"let p = v({node})\necho \"op {name} $&p\"" for name, node in CHAIN_NODES.items())
+    low_probes = probes.replace('"op ', '"oplow ')
     text = f"""ibawave whole chain for the model
 {header(env)}{chr(10).join(wiring)}
 vdd vdd 0 {{vdd}}
@@ -115,20 +116,25 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 .include {ROOT / 'benches' / 'awake.nodeset'}
+.csparam supply = {{vdd}}
 .control
 op
 {probes}
 ac lin 1 500meg 500meg
 let s21 = db(2 * v(load) / v(emf))
 echo "chain s21_db $&s21"
+alter vlow dc = $&supply
+op
+{low_probes}
 .endc
 .end
 """
     output = ngspice(env["SIGNOFF_DIR"], "chain", text)
-    levels = marked(output, "op")
-    missing = [name for name in CHAIN_NODES if name not in levels]
-    if missing:
-        raise RuntimeError("the chain's operating point lacks " + ", ".join(missing))
+    levels = {state: marked(output, mark) for state, mark in (("high", "op"), ("low", "oplow"))}
+    for state, found in levels.items():
+        missing = [name for name in CHAIN_NODES if name not in found]
+        if missing:
+            raise RuntimeError(f"the chain's operating point in the {state} range lacks " + ", ".join(missing))
     s21 = marked(output, "chain").get("s21_db")
     if s21 is None:
         raise RuntimeError("the chain printed no S21")
@@ -137,11 +143,8 @@ echo "chain s21_db $&s21"
 
 def bias_sources(levels, state):
     lines = []
-    for name in ("vbp1", "vbp2", "vbp3", "vbnl", "vbnb", "vret0", "vret1", "vret2", "vyp", "pd", "pre", "preb"):
+    for name in ("vbp1", "vbp2", "vbp3", "vbnl", "vbnb", "vret1", "vret2", "vyp", "pd", "pre", "preb", "lg", "lgb"):
         lines.append(f"vb{name} {name} 0 {levels[name]:.6g}")
-    lg, lgb = (levels["lg"], levels["lgb"]) if state == "high" else (float(os.environ["SIGNOFF_VDD"]), 0.0)
-    lines.append(f"vblg lg 0 {lg:.6g}")
-    lines.append(f"vblgb lgb 0 {lgb:.6g}")
     return "\n".join(lines)
 
 
@@ -214,17 +217,17 @@ def coefficients(time, voltages, current):
     return {factors: value for factors, value in zip(terms, fit[1:]) if len(factors) > 1}
 
 
-def large_signal(env, levels):
+def large_signal(env, levels, blocks=("core", "buffer"), state="high"):
     """Each stage's nonlinear current terms, from one run with its ports swept together."""
     fits = {}
-    for block in ("core", "buffer"):
+    for block in blocks:
         stages = [(output, controls) for owner, output, controls in STAGES if owner == block]
-        name = f"{block}_tran"
+        name = f"{block}_{state}_tran"
         columns = " ".join(" ".join(f"v({p}_{copy})" for p in controls) + f" i(v{output}_{copy})"
                            for copy, (output, controls) in enumerate(stages))
         text = f"""{block} swept for the model
 {header(env)}vdd vdd 0 {{vdd}}
-{bias_sources(levels, "high")}
+{bias_sources(levels, state)}
 {copies(block, levels, [controls for _, controls in stages], "tran")}
 .control
 tran 0.1n {SWEPT:g} {SETTLE:g}
@@ -262,11 +265,13 @@ def block(env, name, levels, fits, state="high"):
 
 
 def blocks(env, levels):
-    """The model's blocks in the high and the low range. Only lna_range differs between them, so the
-    core and the buffer are run once."""
-    fits = large_signal(env, levels)
-    shared = [block(env, name, levels, fits) for name in ("core", "buffer")]
-    return {state: shared + [block(env, "range", levels, fits, state)] for state in ("high", "low")}
+    """The model's blocks in the high and the low range, each range at its own operating point. The
+    buffer is the same in both, so it is run once."""
+    fits = {"high": large_signal(env, levels["high"])}
+    fits["low"] = {**fits["high"], **large_signal(env, levels["low"], ("core",), "low")}
+    buffer = block(env, "buffer", levels["high"], fits["high"])
+    return {state: [block(env, "core", levels[state], fits[state], state), buffer,
+                    block(env, "range", levels[state], fits[state], state)] for state in ("high", "low")}
 
 
 def s21_error_db(model_db, transistor_db):
