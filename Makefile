@@ -3,10 +3,11 @@ PYTHON_EXE ?= python3
 VENV := .venv
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise wake rewake upset supply startup compression range
+BENCHES := sparam noise wake rewake upset supply startup compression range model
 CROSSINGS := ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply
 RUN ?= build/signoff/ibawave
 RUN_COMMAND ?=
+JOBS ?= $(shell nproc)
 
 .PHONY: all venv typical test gds check layout-picture review blocks datasheet results crossings twotone clean
 
@@ -20,8 +21,9 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-typical: venv
-	@for bench in $(BENCHES); do signoff sim signoff/ibawave.toml $$bench --corner tt || exit 1; done
+# the configuration simulates the core as extracted from its drawing, so the drawing comes first
+typical: venv gds
+	signoff sim signoff/ibawave.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
 
 test: venv
 	$(VENV)/bin/python -m pytest tests -q
