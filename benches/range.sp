@@ -4,8 +4,11 @@ ibawave gain range: s-parameters in both ranges, noise and switching of the low 
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-* the dc value selects the range for .sp and .noise, and the transient toggles low_gain once
-vlow range 0 dc 0 pwl(0 0 400n 0 401n {vdd} 900n {vdd} 901n 0)
+* vselect picks the range for .sp and .noise, and vlow toggles low_gain once in the transient.
+* they are two sources so that an operating point taken from ngspice's transient fallback, which
+* reads vlow's first value, still stands in the range selected
+vselect select 0 dc 0
+vlow range select dc 0 pwl(0 0 400n 0 401n {vdd} 900n {vdd} 901n 0)
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
 
@@ -29,7 +32,7 @@ let Rbase = 50
 wrs2p range_high.s2p
 
 * low range
-alter vlow dc = $&supply
+alter vselect dc = $&supply
 sp dec 50 10meg 10g
 let Rbase = 50
 wrs2p range_low.s2p
@@ -44,7 +47,7 @@ setplot previous
 wrdata range_noise.txt inoise_spectrum onoise_spectrum
 
 * 400 ns awake in the high range, then 500 ns after each edge
-alter vlow dc = 0
+alter vselect dc = 0
 save v(p2) v(low_gain)
 tran 50p 1400n 0 50p
 wrdata range.txt v(p2) v(low_gain)
