@@ -94,6 +94,20 @@ class Core:
         self.met3.append((net, a, y1, b, y2, SPACE3, False))
         return x
 
+    def bridge(self, net, x, width, landings):
+        # a wide met3 strap at x, with an array of via2 on each met2 landing (y1, y2) it joins
+        for y1, y2 in landings:
+            self.box("met2", x - width / 2, y1, x + width / 2, y2)
+            self.cuts("via2", x - width / 2 + 100, y1 + 100, x + width / 2 - 100, y2 - 100, 200, 200)
+        y1, y2 = min(y for y, _ in landings), max(y for _, y in landings)
+        self.box("met3", x - width / 2, y1, x + width / 2, y2)
+        self.met3.append((net, x - width / 2, y1, x + width / 2, y2, SPACE3, False))
+
+    def island(self, x, y1, y2):
+        # a kept source column's own met2, reached through via1 along its met1; its bridge lands here
+        self.cuts("via", x - 75, y1 + 85, x + 75, y2 - 85, 150, 170)
+        return (y1, y2)
+
     def keep(self, net, x1, y1, x2, y2):
         # a mim bottom plate wants 1.2 um to any other met3
         self.met3.append((net, x1, y1, x2, y2, 1200, True))
@@ -102,7 +116,7 @@ class Core:
 class Mos:
     """one row of fingers with a dummy at each end, the gates joined by a poly bar on the drain side"""
 
-    def __init__(self, core, x0, y0, kind, w, l, nf, flip=False, one_strap=False, short_source=False):
+    def __init__(self, core, x0, y0, kind, w, l, nf, flip=False, one_strap=False, short_source=False, full=False, kept=()):
         self.core, self.x0, self.y0, self.w, self.l, self.nf = core, x0, y0, w, l, nf
         self.sign = -1 if flip else 1
         pitch = l + SD
@@ -111,9 +125,15 @@ class Mos:
         self.columns = [k * pitch + SD / 2 for k in range(gates + 1)]
         self.gates = [SD + i * pitch + l / 2 for i in range(gates)]
         implant = "nsdm" if kind == "n" else "psdm"
+        # an odd row ends on a drain: its diffusion stops there and the last dummy stands on the field, so that no
+        # dummy joins the drain
+        odd = nf % 2 == 1 and not one_strap
+        if odd:
+            self.gates[-1] += 100
+        end = self.columns[gates - 1] + 125 if odd else self.width
 
-        self.rect("diff", 0, 0, self.width, w)
-        self.rect(implant, -125, -125, self.width + 125, w + 125)
+        self.rect("diff", 0, 0, end, w)
+        self.rect(implant, -125, -125, end + 125, w + 125)
 
         # gates and bar
         bar = (w + BAR_Y, w + BAR_Y + BAR_H)
@@ -123,6 +143,8 @@ class Mos:
             else:
                 self.rect("poly", x - l / 2, -(PAD_Y + BAR_H), x + l / 2, w + 130)
                 self.rect("poly", x - 135, -(PAD_Y + BAR_H), x + 135, -PAD_Y)
+                if odd and i == gates - 1:
+                    continue
                 self.rect("licon", x - 85, -(PAD_Y + 260), x + 85, -(PAD_Y + 90))
                 self.rect("npc", x - 185, -(PAD_Y + 360), x + 185, -(PAD_Y - 10))
         first, last = self.gates[1], self.gates[nf]
@@ -143,7 +165,9 @@ class Mos:
         bottom = min(licons[0] - 165, mcons[0] - 85)
         top = max(licons[-1] + 165, mcons[-1] + 85)
         for k, x in enumerate(self.columns):
-            outer = k in (0, 1, gates - 1, gates)
+            if odd and k == gates:
+                continue
+            outer = k in ((0, 1) if odd else (0, 1, gates - 1, gates))
             for y in licons:
                 self.rect("licon", x - 85, y - 85, x + 85, y + 85)
             self.rect("li", x - 85, -(PAD_Y + 260) if outer else bottom, x + 85, top)
@@ -152,24 +176,35 @@ class Mos:
             # a drain, and a source off the rails, reaches its strap in li alone outside the strap's band;
             # in series with a transistor's drain or a switch the li is harmless, and it keeps the metal of
             # the two sides from running beside each other
-            kept = mcons
-            if not one_strap and k % 2 == 0:
-                kept = [y for y in mcons if y > drain_band[0] - 200]
-            elif not one_strap and short_source:
-                kept = [y for y in mcons if y < source_band[1] + 200]
-            for y in kept:
+            # a range switch keeps full-length metal on both sides, since its drain carries a stage's current
+            held = mcons
+            if not (one_strap or full) and k % 2 == 0:
+                held = [y for y in mcons if y > drain_band[0] - 200]
+            elif not (one_strap or full) and short_source:
+                held = [y for y in mcons if y < source_band[1] + 200]
+            for y in held:
                 self.rect("mcon", x - 85, y - 85, x + 85, y + 85)
-            self.rect("met1", x - 130, kept[0] - 145, x + 130, kept[-1] + 145)
-        for a, b in ((0, 1), (gates - 1, gates)):
+            self.rect("met1", x - 130, held[0] - 145, x + 130, held[-1] + 145)
+        for a, b in ((0, 1),) if odd else ((0, 1), (gates - 1, gates)):
             self.rect("li", self.columns[a] - 85, -(PAD_Y + 260), self.columns[b] + 85, -(PAD_Y + 90))
 
         # straps
         inner = (mcons[0] - 60, mcons[-1] + 60)
         if one_strap:
             self.source = self.drain = self.strap(range(1, gates), (150, w - 150), inner)
-        else:
-            self.source = self.strap(range(1, gates, 2), source_band, inner)
-            self.drain = self.strap(range(2, gates - 1, 2), drain_band, inner)
+            return
+        # an odd row's last column is a drain
+        self.drain = self.strap(range(2, gates, 2), drain_band, inner)
+        # kept source columns stand alone, and the others are strapped in runs between them
+        self.kept = [self.gx(self.columns[k]) for k in kept]
+        runs = [[]]
+        for k in range(1, gates, 2):
+            if k in kept:
+                runs.append([])
+            else:
+                runs[-1].append(k)
+        straps = [self.strap(run, source_band, inner) for run in runs if run]
+        self.source = straps if kept else straps[0]
 
     def places(self, lo, hi, size, space):
         count = max(1, int((hi - lo - size) // (size + space)) + 1)
@@ -205,6 +240,10 @@ class Mos:
     @property
     def gate(self):
         return (self.gx(130), self.gx(self.width - 130), self.gy(self.bar_y))
+
+    def band(self, a, b):
+        # a band of the fingers in global y, lower edge first
+        return tuple(sorted((self.gy(a), self.gy(b))))
 
 
 class ResistorUnit:
@@ -275,36 +314,64 @@ def draw():
 
     # bands, bottom to top
     nmos_y = 0
-    # each signal line runs between quiet ones
-    channel = ["pd", "in", "g1", "vbnl", "n1", "g2", "pre", "n2", "vbp3", "y", "vyp", "vbp1", "vbp2", "preb"]
+    # each signal line runs between quiet ones; lg and lgb, still while the amplifier is awake, come first
+    channel = ["lgb", "lg", "pd", "in", "g1", "vbnl", "n1", "g2", "pre", "n2", "vbp3", "y", "vyp", "vbp1", "vbp2", "preb"]
     bus = {net: nmos_y + 4300 + i * BUS_PITCH for i, net in enumerate(channel)}
     pmos_y = bus[channel[-1]] + 2500
-    rail_vss = (nmos_y - 1500, nmos_y - 900)
+    # the nmos range switches stand under the sources they serve, drains up
+    switch_top = nmos_y - 1380
+    rail_vss = (switch_top - 5000 - 1500, switch_top - 5000 - 900)
     tap_nmos = (nmos_y + 3100, nmos_y + 3700)
     tap_pmos = (pmos_y - 1700, pmos_y - 1100)
-    rail_vdd = (pmos_y + 16000 + 1200, pmos_y + 16000 + 1800)
+    # sw1p stands over mp1 in two rows of 120 fingers: row a drains down, a tap strip, row b drains up
+    # the tap strip sits as low as the rules let it, since mp1's upper end leans on it for latch-up
+    a_bottom = pmos_y + 16000 + 1350
+    tap_mid = (a_bottom + 10000 + 900, a_bottom + 10000 + 1500)
+    b_bottom = tap_mid[1] + 1200
+    rail_vdd = (b_bottom + 10000 + 1200, b_bottom + 10000 + 1800)
 
-    # nmos row
+    # m1 and mp1 interleave their kept and steered fingers by source strip. kept: the left end strip's single
+    # finger and the strips at source columns 19, 35, 51 and 65 of 75, two fingers each; nine of 74 fingers has
+    # no mirror-symmetric pattern, and this one puts the kept fingers' centroid 0.06 finger from the row's centre
+    kept_strips = (1, 19, 35, 51, 65)
+
+    # nmos row, the devices of y at its left end; the gaps beside m1 leave room for sw1n and its gate
     nmos = {}
     x = 2000
-    for name, nf, l in (("mls", 6, 150), ("m3", 14, 500), ("m2", 18, 150), ("m1", 74, 150), ("mpd", 2, 150),
-                        ("mhold", 8, 150), ("mpre1", 12, 150), ("mpre2", 8, 150), ("mpre4", 4, 150)):
-        nmos[name] = Mos(core, x, nmos_y, "n", 2000, l, nf, short_source=name not in ("m1", "m2", "m3", "mpd"))
-        x += nmos[name].width + 1000
+    for name, nf, l, gap in (("mpd", 2, 150, 1000), ("mhold", 8, 150, 1000), ("mls", 6, 150, 1000),
+                             ("m3x", 7, 500, 1000), ("m3", 14, 500, 1000), ("m2", 18, 150, 2500),
+                             ("m1", 74, 150, 2500), ("mpre1", 12, 150, 1000), ("mpre2", 8, 150, 1000),
+                             ("mpre4", 4, 150, 1000)):
+        nmos[name] = Mos(core, x, nmos_y, "n", 2000, l, nf, kept=kept_strips if name == "m1" else (),
+                         short_source=name not in ("m1", "m2", "m3", "m3x", "mpd"))
+        x += nmos[name].width + gap
     right = x
+    m1, m3x = nmos["m1"], nmos["m3x"]
+    sw1n = Mos(core, m1.x0 + m1.width / 2 - 18600, switch_top - 5000, "n", 5000, 150, 80, full=True)
+    sw3n = Mos(core, m3x.x0 + 500, switch_top - 5000, "n", 5000, 150, 8, full=True)
 
-    # pmos row, mp1 centred over m1
-    m1 = nmos["m1"]
-    rows = (("mpre5", 4000, 150, 4), ("mp3", 4000, 180, 20), ("mp2", 4000, 180, 18), ("mp1", 16000, 180, 74),
-            ("mholdp", 4000, 150, 8), ("mpre1p", 2000, 150, 32), ("mpre3", 4000, 150, 8))
-    widths = [(nf + 3) * SD + (nf + 2) * l for _, _, l, nf in rows]
-    x = m1.x0 + m1.width / 2 - (sum(widths[:3]) + 3000 + widths[3] / 2)
+    # pmos row, mp1 centred over m1 and the devices of y at the left end; mpre5 stands clear of m3x's risers, and
+    # sw3p, wider than mp3x, overhangs mpre5 and the gap to mp3, which its plane must not reach
+    before = (("mholdp", 4000, 150, 8, 1000), ("mpre5", 4000, 150, 4, 4000), ("mp3x", 4000, 180, 7, 2000),
+              ("mp3", 4000, 180, 20, 1000), ("mp2", 4000, 180, 18, 1000))
+    after = (("mp1", 16000, 180, 74, 2500), ("mpre1p", 2000, 150, 32, 1000), ("mpre3", 4000, 150, 8, 1000))
     pmos = {}
-    for (name, w, l, nf), width in zip(rows, widths):
-        pmos[name] = Mos(core, x, pmos_y + w, "p", w, l, nf, flip=True, short_source=name not in ("mp1", "mp2", "mp3"))
-        x += width + 1000
-    left = min(0, pmos["mpre5"].x0 - 2000)
-    right = max(right, x) + 1000
+    x = m1.x0 + m1.width / 2 - (77 * SD + 76 * 180) / 2
+    for name, w, l, nf, gap in before[::-1]:
+        x -= (nf + 3) * SD + (nf + 2) * l + gap
+        pmos[name] = Mos(core, x, pmos_y + w, "p", w, l, nf, flip=True, short_source=name not in ("mp2", "mp3", "mp3x"))
+    x = m1.x0 + m1.width / 2 - (77 * SD + 76 * 180) / 2
+    for name, w, l, nf, gap in after:
+        pmos[name] = Mos(core, x, pmos_y + w, "p", w, l, nf, flip=True, kept=kept_strips if name == "mp1" else (),
+                         short_source=name != "mp1")
+        x += pmos[name].width + gap
+    mp1, mp3x = pmos["mp1"], pmos["mp3x"]
+    sw1p = [Mos(core, mp1.x0, a_bottom + 10000, "p", 10000, 150, 120, flip=True, full=True),
+            Mos(core, mp1.x0, b_bottom, "p", 10000, 150, 120, full=True)]
+    sw3p = Mos(core, mp3x.x0 + mp3x.width / 2 - 4200, pmos_y + 4000 + 1600 + 10000, "p", 10000, 150, 16,
+               flip=True, full=True)
+    left = min(0, pmos["mholdp"].x0 - 2000)
+    right = max(right, x, sw1p[0].x0 + sw1p[0].width + 2500) + 1000
 
     # taps around the stages
     for y1, y2 in (rail_vss, tap_nmos):
@@ -344,10 +411,10 @@ def draw():
     gate_x = xs[-1] + 2000
     gate_y = array_y - 2500
     resistor_area(core, xs[0], min(array_y - 3655, gate_y - 10330), gate_x + 2000, max(array_y + 3655, gate_y + 7330))
-    for net, y in {**array_bus, **low_bus}.items():
-        core.box("met2", xs[0] - 1000, y - BUS_H / 2, xs[-1] + 1000, y + BUS_H / 2)
     ends = {"r1": ("n1", "vret1"), "r2": ("n2", "vret2"), "rf": ("in", "y")}
     pair = []
+    # each array line runs only as far as the units that land on it, so y and in stay between the two rf units
+    users = {net: [] for net in (*array_bus, *low_bus)}
     for kind, x in zip(units, xs):
         unit = ResistorUnit(core, x, array_y)
         if kind == "dummy":
@@ -361,13 +428,17 @@ def draw():
                 core.box("met1", pair[1] - 130, unit.top, pair[1] + 130, rail_vss[1])
                 core.box("met1", pair[0] - 130, unit.top, pair[0] + 130, array_bus["sls"] + 160)
                 core.via(pair[0], array_bus["sls"])
+                users["sls"].append(pair[0])
                 pair = []
             continue
         high, low = ends[kind]
+        users[high].append(x)
+        users[low].append(x)
         core.box("met1", x - 130, unit.top, x + 130, array_bus[high] + 160)
         core.via(x, array_bus[high])
         core.box("met1", x - 130, low_bus[low] - 160, x + 130, unit.bottom)
         core.via(x, low_bus[low])
+    span = {net: (min(x) - 1000, max(x) + 1000) for net, x in users.items() if x}
 
     # bias resistors rg1 and rg2 beside the array
     gates = {}
@@ -392,41 +463,116 @@ def draw():
     def stub(strap, y):
         core.box("met2", strap[0], min(strap[3], strap[4], y), strap[1], max(strap[3], strap[4], y))
 
-    mp1 = pmos["mp1"]
+    tabs = []
+
+    def tab(net, devices, x_range, y_to):
+        # a range switch's gate bars run out past its source plane to one riser, drawn after the devices' own
+        first = devices[0]
+        x = core.riser(net, x_range, first.gate[2], y_to, from_met1=True, taps=[d.gate[2] for d in devices[1:]])
+        for device in devices:
+            if device is not first:
+                core.via(x, device.gate[2])
+            end = min((device.gx(0), device.gx(device.width)), key=lambda e: abs(e - x))
+            core.box("met1", min(end, x - 130), device.gate[2] - 145, max(end, x + 130), device.gate[2] + 145)
+
+    # stage 1 range switches: the steered source strips of m1 and mp1 join their switch's drains through a met2
+    # plane as wide as the row, and each kept strip reaches its rail on a met3 bridge over the plane
+    y0 = m1.gy(0)
+    plane = (min(sw1n.drain[0], m1.source[0][0]), max(sw1n.drain[1], m1.source[-1][1]))
+    core.box("met2", plane[0], min(sw1n.drain[3:]), plane[1], y0)
+    for strap in m1.source:
+        core.box("met2", strap[0], y0, strap[1], min(strap[3:]))
+    for x in m1.kept:
+        core.bridge("vss", x, 800, [core.island(x, *m1.band(170, 830)), rail_vss])
+    stub(sw1n.source, rail_vss[1])
+    tabs.append(("lgb", [sw1n], (plane[1] + 550, plane[1] + 3000), bus["lgb"]))
+
+    a, b = sw1p
+    y0, b_top = mp1.gy(0), b.gy(10000)
+    plane = (min(a.drain[0], mp1.source[0][0]), max(a.drain[1], mp1.source[-1][1]))
+    core.box("met2", plane[0], y0, plane[1], max(a.drain[3:]))
+    for strap in mp1.source:
+        core.box("met2", strap[0], max(strap[3:]), strap[1], y0)
+    # the two rows' sources share a vdd plane on a well tap strip between them
+    tap_strip(core, "n", a.x0, tap_mid[0], a.x0 + a.width, tap_mid[1])
+    vdd_plane = (min(a.source[3:]), max(b.source[3:]))
+    core.box("met2", a.source[0], vdd_plane[0], a.source[1], vdd_plane[1])
+    vdd_plane = (vdd_plane[0] + 50, vdd_plane[1] - 50)
+    for x in mp1.kept:
+        core.bridge("vdd", x, 800, [core.island(x, *mp1.band(300, 1450)), vdd_plane, rail_vdd])
+    # between the kept bridges, bridges from the lower s1p plane to row b's drains alternate with bridges from
+    # the vdd plane to the rail
+    links = ("s1p", [(y0 + 100, max(a.drain[3:]) - 100), (b_top - 1450, b_top - 200)])
+    supply = ("vdd", [vdd_plane, rail_vdd])
+    x, turn = a.x0 + 1500, 0
+    while x < a.x0 + a.width - 1200:
+        if all(abs(x - k) > 1400 for k in mp1.kept):
+            net, landings = (links, supply)[turn % 2]
+            core.bridge(net, x, 1200, landings)
+            turn += 1
+        x += 2400
+    tabs.append(("lg", [b, a], (a.x0 + a.width + 550, a.x0 + a.width + 8000), bus["lg"]))
+
+    # stage 3 extension: each switch stands beside m3x's or mp3x's sources, joined to them by a met2 plane; sw3p
+    # has its own well tap strip, since it stands out of the latch-up reach of the others
+    plane = (min(m3x.source[0], sw3n.drain[0]), max(m3x.source[1], sw3n.drain[1]))
+    core.box("met2", plane[0], min(sw3n.drain[3:]), plane[1], max(m3x.source[3:]))
+    stub(sw3n.source, rail_vss[1])
+    tabs.append(("lg", [sw3n], (plane[1] + 550, plane[1] + 2500), bus["lg"]))
+    y0 = mp3x.gy(0) + 100
+    plane = (min(mp3x.source[0], sw3p.drain[0]), max(mp3x.source[1], sw3p.drain[1]))
+    core.box("met2", plane[0], y0, plane[1], max(sw3p.drain[3:]))
+    core.box("met2", mp3x.source[0], max(mp3x.source[3:]), mp3x.source[1], y0)
+    stub(sw3p.source, rail_vdd[0])
+    y0 = sw3p.gy(0)
+    tap_strip(core, "n", sw3p.x0 - 300, y0 + 1200, sw3p.x0 + sw3p.width + 300, y0 + 1800)
+    tabs.append(("lgb", [sw3p], (sw3p.x0 - 1500, plane[0] - 550), bus["lgb"]))
+
+    # cf stands in the band over the short pmos devices, beside the channel, so that y reaches it on a short
+    # riser; its plate is kept before the risers that pass it are placed. cc2 stays in the top row, since its
+    # g2 plate would face the met2 of mp2's and mp3's sources here
+    cf_x, cf_y = left + 3600, pmos_y + 7000
+    cf_plate = (cf_x - 300, cf_y - 200, cf_x + 12300, cf_y + 12200)
+    core.box("met3", *cf_plate)
+    core.keep("in", *cf_plate)
+
     lo, hi = max(m1.drain[0], mp1.drain[0]) + 200, min(m1.drain[1], mp1.drain[1]) - 200
     step = (hi - lo) / 6
     for i in range(6):
         core.riser("n1", (lo + i * step, lo + (i + 1) * step), m1.drain[2], mp1.drain[2], taps=(bus["n1"],))
     gate_riser("in", m1, bus["in"], count=3)
-    gate_riser("g1", mp1, bus["g1"], count=3)
+    # g1's risers stand midway between n1's, since a coupling from n1 to g1 is multiplied by the stage gain
+    for i in (0, 2, 4):
+        core.riser("g1", (lo + (i + 0.5) * step, lo + (i + 1) * step), mp1.gate[2], bus["g1"], from_met1=True)
 
-    nmos_nets = {"m1": (None, None, "vss"), "m2": ("n2", "n1", "vss"), "m3": ("y", "n2", "vss"),
+    nmos_nets = {"m2": ("n2", "n1", "vss"), "m3": ("y", "n2", "vss"), "m3x": ("y", "n2", None),
                  "mls": ("in", "vbnl", "sls"), "mpd": ("y", "pd", "vss"), "mhold": ("y", "pre", "vyp"),
                  "mpre1": ("in", "pre", "n1"), "mpre2": ("g1", "pre", "vbp1"), "mpre4": ("g2", "pre", "vbp2")}
-    pmos_nets = {"mp1": (None, None, "vdd"), "mp2": ("n2", "g2", "vdd"), "mp3": ("y", "vbp3", "vdd"),
+    pmos_nets = {"mp2": ("n2", "g2", "vdd"), "mp3": ("y", "vbp3", "vdd"), "mp3x": ("y", "vbp3", None),
                  "mholdp": ("y", "preb", "vyp"), "mpre1p": ("in", "preb", "n1"), "mpre3": ("g1", "preb", "vbp1"),
                  "mpre5": ("g2", "preb", "vbp2")}
     for devices, nets, rail in ((nmos, nmos_nets, rail_vss), (pmos, pmos_nets, rail_vdd)):
         for name, (drain, gate, source) in nets.items():
             device = devices[name]
-            if drain:
-                strap_riser(drain, device.drain, bus[drain], count=2 if device.nf > 12 else 1)
-                gate_riser(gate, device, bus[gate])
+            strap_riser(drain, device.drain, bus[drain], count=2 if device.nf > 12 else 1)
+            gate_riser(gate, device, bus[gate])
             if source in ("vss", "vdd"):
                 stub(device.source, rail[1] if source == "vss" else rail[0])
             elif source == "sls":
                 strap_riser(source, device.source, array_bus["sls"])
-            else:
+            elif source:
                 strap_riser(source, device.source, bus[source])
+    for args in tabs:
+        tab(*args)
 
     for net, device, below in bypass:
         stub(device.source, below)
         gate_riser(net, device, bus[net], margin=device.width / 3)
 
     for net, y in array_bus.items():
-        if net != "sls":
-            core.riser(net, (xs[0], xs[-1]), y, bus[net])
-    core.riser("y", (xs[0], xs[-1]), low_bus["y"], bus["y"])
+        if net != "sls" and net in span:
+            users[net].append(core.riser(net, span[net], y, bus[net]))
+    users["y"].append(core.riser("y", span["y"], low_bus["y"], bus["y"]))
     for name, top, low in (("rg1", "g1", "vbp1"), ("rg2", "g2", "vbp2")):
         x, unit = gates[name]
         for net, y in ((top, unit.top - 400), (low, unit.bottom + 400)):
@@ -453,12 +599,19 @@ def draw():
     Mim(core, cc1_x, cc1_y + 31600 + 1500, 31600)
     core.box("met4", cc1_x + 1000, cc1_y + 31000, cc1_x + 1400, cc1_y + 31600 + 2000)
 
+    capacitor(cf_x, cf_y, 12000, "y", "in", (cf_x - 1500, cf_x + 13500), plate=cf_plate)
     row_y = max(y, plate[3]) + 2500
     x = left + 1500
-    for side, top, bottom in ((12000, "y", "in"), (22400, "n1", "g2"), (31600, "vbnl", "vss")):
+    for side, top, bottom in ((22400, "n1", "g2"), (31600, "vbnl", "vss")):
         end = x + side + 1500 if bottom != "vss" else cc1_x - 1000
         capacitor(x, row_y, side, top, bottom, (x - 1500, end), skirt=300)
         x += side + 3000
+
+    # array lines, each as long as its units and risers
+    for net, y in {**array_bus, **low_bus}.items():
+        places = users[net] + core.landings.get(y, [])
+        if places:
+            core.box("met2", min(places) - 1000, y - BUS_H / 2, max(places) + 1000, y + BUS_H / 2)
 
     # channel lines, each as long as its landings
     for net, y in bus.items():
@@ -467,7 +620,7 @@ def draw():
         if net not in ("g1", "g2"):
             core.label("met2", net, x1 + 200, y)
     for net in ("vret1", "vret2"):
-        core.label("met2", net, xs[0] - 700, low_bus[net])
+        core.label("met2", net, span[net][0] + 300, low_bus[net])
     core.label("met2", "vss", left + 300, sum(rail_vss) / 2)
     core.label("met2", "vdd", left + 300, sum(rail_vdd) / 2)
     return core
