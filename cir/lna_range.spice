@@ -2,7 +2,8 @@
 
 * active termination
 * a diode of 19 nmos units at in, fed its own current by 19 pmos units of mp1's shape on vbp1, so its
-* gm is a multiple of 1/rb and its supply error is mp1's. both switches sit at the rails.
+* gm is a multiple of 1/rb and its supply error is mp1's. it carries 1.4 mA at tt for 11.6 mS. both
+* switches sit at the rails.
 xmt in in st vss sky130_fd_pr__nfet_01v8 l=0.15 w=38 nf=19 ad=5.8 as=5.8 pd=45.8 ps=45.8
 xmtp in vbp1 stp vdd sky130_fd_pr__pfet_01v8 l=0.18 w=304 nf=19 ad=46.4 as=46.4 pd=325.8 ps=325.8
 xswt st lg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18

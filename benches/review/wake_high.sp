@@ -1,4 +1,4 @@
-ibawave wake-up with in and y forced high and out at 1.3 V at the edge
+ibawave wake-up with in and y forced high and out at 1.3 V at the edge, in both ranges
 .include ../../cir/ibawave.spice
 
 vdd vdd 0 {vdd}
@@ -17,12 +17,23 @@ rload load 0 50
 * the starting state that the sleep switches are meant to prevent
 .ic v(rfin)={vdd-0.1} v(xdut.y)={vdd-0.1} v(rfout)=1.3
 
+.csparam supply = {vdd}
+
 .control
 save v(emf) v(load) v(en) v(rfin) v(xdut.y) v(rfout)
+* high range
 tran 20p 1000n 0 20p uic
 wrdata wake.txt v(emf) v(load) v(en)
 meas tran in_at_edge find v(rfin) at=20n
 meas tran y_at_edge find v(xdut.y) at=20n
 meas tran out_at_edge find v(rfout) at=20n
+
+* low range, asked for from the start, from the same forced state
+alter vlow dc = $&supply
+tran 20p 1000n 0 20p uic
+wrdata wake_low.txt v(emf) v(load) v(en)
+meas tran in_at_edge_low find v(rfin) at=20n
+meas tran y_at_edge_low find v(xdut.y) at=20n
+meas tran out_at_edge_low find v(rfout) at=20n
 .endc
 .end

@@ -1,0 +1,111 @@
+ibawave capacitors of the core and rg1, each alone at its awake bias, at 1 MHz
+.include ../../cir/ibawave.spice
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 50
+vlow range 0 0
+rlow range low_gain 50
+xdut rfin rfout en low_gain vdd 0 ibawave
+
+rsrc p1 0 50
+cin p1 rfin 100p
+cout rfout load 1n
+rload load 0 50
+
+* copies of the core's capacitors and gates, outside the amplifier
+* each is driven by a source of its own, set to the amplifier's operating point below, so that only
+* the copy's current is read. the pmos copies have their own rail, which is an ideal ac ground.
+vrail rail 0 {vdd}
+vgbp1 gbp1 0 dc 0 ac 1
+xcbp1 rail gbp1 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+vgbp2 gbp2 0 dc 0 ac 1
+xcbp2 rail gbp2 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+vgbp3 gbp3 0 dc 0 ac 1
+xcbp3 rail gbp3 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+
+* mp1 and mp2 with their drains held at n1 and n2
+vgp1 gp1 0 dc 0 ac 1
+vdp1 dp1 0 dc 0
+xmp1k dp1 gp1 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+xmp1s dp1 gp1 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=1040 nf=65 ad=153.12 as=153.12 pd=1075.14 ps=1075.14
+vgp2 gp2 0 dc 0 ac 1
+vdp2 dp2 0 dc 0
+xmp2 dp2 gp2 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
+
+* mim, with the dc voltage that each sees in the core
+vgc1 gc1 0 dc 0 ac 1
+xcc1a gc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcc1b gc1 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+vgc2 gc2 0 dc 0 ac 1
+xcc2 gc2 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+vgcf gcf 0 dc 0 ac 1
+xcf gcf 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+vgnl gnl 0 dc 0 ac 1
+xcbnl gnl 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* rg1 between two sources at vbp1, carrying no dc as in the core
+vgr1 gr1 0 dc 0 ac 1
+vbr1 br1 0 dc 0
+xrg1 gr1 br1 0 sky130_fd_pr__res_high_po w=0.35 l=10.5
+
+.csparam supply = {vdd}
+
+.control
+op
+let bias_bp1 = v(xdut.vbp1)
+let bias_bp2 = v(xdut.vbp2)
+let bias_bp3 = v(xdut.vbp3)
+let bias_n1 = v(xdut.n1)
+let bias_n2 = v(xdut.n2)
+let bias_c1 = v(rfin) - v(xdut.vbp1)
+let bias_c2 = v(xdut.n1) - v(xdut.vbp2)
+let bias_cf = v(xdut.y) - v(rfin)
+let bias_nl = v(xdut.vbnl)
+let vsg_bp1_v = $&supply - bias_bp1
+let vsg_bp2_v = $&supply - bias_bp2
+echo "vsg_bp1_v = $&vsg_bp1_v"
+echo "vsg_bp2_v = $&vsg_bp2_v"
+alter vgbp1 dc = $&bias_bp1
+alter vgbp2 dc = $&bias_bp2
+alter vgbp3 dc = $&bias_bp3
+alter vgp1 dc = $&bias_bp1
+alter vdp1 dc = $&bias_n1
+alter vgp2 dc = $&bias_bp2
+alter vdp2 dc = $&bias_n2
+alter vgc1 dc = $&bias_c1
+alter vgc2 dc = $&bias_c2
+alter vgcf dc = $&bias_cf
+alter vgnl dc = $&bias_nl
+alter vgr1 dc = $&bias_bp1
+alter vbr1 dc = $&bias_bp1
+
+ac lin 1 1meg 1meg
+let w = 2 * pi * 1e6
+let c_cbp1_pf = abs(imag(i(vgbp1))) / w * 1e12
+let c_cbp2_pf = abs(imag(i(vgbp2))) / w * 1e12
+let c_cbp3_pf = abs(imag(i(vgbp3))) / w * 1e12
+let c_mp1_gate_pf = abs(imag(i(vgp1))) / w * 1e12
+let c_mp2_gate_pf = abs(imag(i(vgp2))) / w * 1e12
+let c_cc1_pf = abs(imag(i(vgc1))) / w * 1e12
+let c_cc2_pf = abs(imag(i(vgc2))) / w * 1e12
+let c_cf_pf = abs(imag(i(vgcf))) / w * 1e12
+let c_cbnl_pf = abs(imag(i(vgnl))) / w * 1e12
+let r_rg1_kohm = 1 / abs(real(i(vgr1))) / 1e3
+* rg2 has rg1's shape
+let corner_g1_mhz = 1 / (2 * pi * r_rg1_kohm * (c_cc1_pf + c_mp1_gate_pf)) * 1e3
+let corner_g2_mhz = 1 / (2 * pi * r_rg1_kohm * (c_cc2_pf + c_mp2_gate_pf)) * 1e3
+echo "c_cbp1_pf = $&c_cbp1_pf"
+echo "c_cbp2_pf = $&c_cbp2_pf"
+echo "c_cbp3_pf = $&c_cbp3_pf"
+echo "c_mp1_gate_pf = $&c_mp1_gate_pf"
+echo "c_mp2_gate_pf = $&c_mp2_gate_pf"
+echo "c_cc1_pf = $&c_cc1_pf"
+echo "c_cc2_pf = $&c_cc2_pf"
+echo "c_cf_pf = $&c_cf_pf"
+echo "c_cbnl_pf = $&c_cbnl_pf"
+echo "r_rg1_kohm = $&r_rg1_kohm"
+echo "corner_g1_mhz = $&corner_g1_mhz"
+echo "corner_g2_mhz = $&corner_g2_mhz"
+.endc
+.end

@@ -1,54 +1,27 @@
-# Review runs at the typical corner
+# Review runs
 
-The figures below were made on the first circuit (loop gain near 38) and have not been rerun on the present revision.
-
-The design review asks for a set of figures that no sign-off row holds. They are printed by `make review`, which runs the benches in benches/review/ with `signoff sim benches/review/review.toml BENCH --corner tt` on the schematic. The figures below are from that command on the netlists of this revision. The off current at 1, 10 and 100 us after en falls is printed by the supply bench of the sign-off run, and K and abs(Delta) on a 50-point-per-decade grid by its sparam bench.
+The design review asks for a set of figures that no sign-off row holds. The benches in benches/review/ print them on the schematic, with `signoff sim benches/review/review.toml BENCH --corner tt`, and `make review` runs op, loop, contributions and wake_high at tt. The figures below are from those commands on the present netlists, with stage 1 split into kept and steered units and the active termination in lna_range. They are on the schematic core, so the drawn core's wiring is not in them. The off current at 1, 10 and 100 us after en falls is printed by the supply bench of the sign-off run, and K and abs(Delta) on a 50-point-per-decade grid by its sparam bench.
 
 ## Operating point (op)
 
-| Figure | Value | Note |
-|---|---|---|
-| in, n1, n2 | 0.874, 0.879, 0.851 V | one VGS of the unit at about 0.15 V of overdrive |
-| y | 1.116 V | in plus the level shift across RF |
-| out | 0.307 V | |
-| I(M1), I(M2), I(M3) | 5.10, 0.95, 0.48 mA | |
-| I(MLS) | 0.121 mA | |
-| VDS minus Vdsat of MLS | 0.62 V | saturated |
-| VDS minus Vdsat of MP3 | 0.40 V | saturated |
-| gm of M1 and MP1 | 44.9 and 30.7 mS | |
-| supply current at the operating point | 10.04 mA | |
+In the high range at tt, in, n1 and n2 sit at 0.892, 0.870 and 1.010 V, y at 1.076 V and out at 0.305 V. Stage 1 carries 5.21 mA, the sum of its 9 kept and 65 steered unit pairs, and M1 and MP1 give 44.1 and 56.2 mS. A kept PMOS unit carries 75.5 uA and a steered one 69.6 uA, because xsw1p drops 6.1 mV (xsw1n 8.6 mV). M2 carries 1.21 mA, M3 0.95 mA, MP3 1.32 mA and MLS 0.37 mA, which is 67.5, 67.9, 65.8 and 61.0 uA a unit against iref's 76.3 uA. MLS has 0.52 V and MP3 0.43 V of VDS beyond Vdsat. The supply current at the operating point is 11.10 mA.
 
-## Gain and phase from in to y at 900 MHz (loop)
+In the low range at tt the nine kept pairs carry 0.69 mA and give 5.6 and 7.2 mS, and the steered units carry under 1 nA. M2 keeps 1.23 mA. M3 with the extension carries 1.32 mA and MP3 with its extension 1.73 mA. The termination carries 1.39 mA for 11.6 mS. in moves by under 1 mV and n1 by 2 mV, n2 falls by 14 mV and y rises by 25 mV. The supply current at the operating point is 8.37 mA.
 
-| Figure | Value |
-|---|---|
-| gain from in to y | 31.6 dB |
-| phase lag from in to y, beyond the inversion | 49 degrees |
-| Re(Zin) at rfin | 58.4 ohm |
-| Im(Zin) at rfin | 15.8 ohm |
+The same bench at ss and ff (`--corner ss`, `--corner ff`) gives stage 1 3.27 and 8.39 mA, M2 0.82 and 1.73 mA and M3 0.63 and 1.35 mA in the high range, and 11.1 mA of supply current becomes 7.17 and 16.97 mA. In the low range the termination carries 0.88 and 2.22 mA and the steered units stay off at both corners. Stage 1's current per unit departs furthest from its master's at these corners, 44.2 uA at ss against iref's 57.5 uA and 113.4 uA at ff against iref's 100.5 uA, since MP1's VDS falls below its master's VSG at ss and rises above it at ff.
 
-The lag is over the 40 degree budget of the first design. The input match still meets its limit because the 1 pF input capacitor takes up the inductive part of the input admittance.
+## Capacitors at their bias (caps)
+
+`signoff sim benches/review/review.toml caps --corner tt` and `--corner ss` simulate a copy of each of the core's capacitors alone at 1 MHz, with the DC voltages of the amplifier's operating point on its terminals. The PMOS line bypasses give 3.89 pF on vbp1 and 5.56 pF on vbp2 and vbp3 at tt, at a VSG of 0.96 and 1.12 V, and 4.25 and 5.77 pF at ss, at 1.09 and 1.21 V. cc1 is 4.03 and 4.52 pF, cc2 1.02 and 1.14 pF, the feedback capacitor 0.295 and 0.334 pF and vbnl's bypass 2.02 and 2.26 pF at tt and ss. MP1's gate with its drain held is 1.39 pF and MP2's 0.090 pF at both. rg1 is 11.4 kohm at tt and 12.2 kohm at ss, so g1's high-pass corner is at 2.57 and 2.20 MHz and g2's at 12.6 and 10.5 MHz. The caps bench is not yet among the benches that `make review` runs.
+
+## Stage gains and the loop (loop)
+
+At 500 MHz and tt the stage gains are 4.44, 1.48 and 1.44 in the high range and 0.87, 1.48 and 1.75 in the low range. At 900 MHz the gain from in to y is 17.6 dB in the high range with 75.6 degrees of lag beyond the inversion, and Zin at rfin is 53.9 - j1.6 ohm. In the low range the gain from in to y is 6.0 dB with 96.2 degrees of lag, and Zin is 55.9 - j12.0 ohm.
 
 ## Noise contributions (contributions)
 
-Shares of the excess noise factor F - 1, for the devices that contribute most. The noise figure is 4.28 dB at 200 MHz and 4.13 dB at 900 MHz.
-
-| Device | 200 MHz | 900 MHz |
-|---|---|---|
-| M1 | 0.76 | 0.58 |
-| M2 | 0.19 | 0.16 |
-| M3 | 0.19 | 0.16 |
-| MP1 | 0.17 | 0.22 |
-| MP3 | 0.05 | 0.07 |
-| MP2 | 0.04 | 0.06 |
-| MLS | 0.03 | 0.02 |
-
-M1's share at 200 MHz is mostly the kit's flicker noise. The bias lines and the reference do not appear among the largest contributions.
+The bench gives the noise figure and each device's share of the excess noise factor F - 1 in the high range. At tt the noise figure is 4.24 dB at 200 MHz and 3.84 dB at 900 MHz, F - 1 being 1.66 and 1.42. The bench prints the kept and steered parts of stage 1 apart. Summed, M1 gives 0.57 and 0.37, MP1 0.25 and 0.29, RF 0.16 and 0.15 and M2 0.18 and 0.13 at 200 and 900 MHz. The buffer's follower and sink, M3, R1, R2, MLS, MP3 and MP2 each give 0.025 to 0.07, and the two source switches of stage 1 together 0.024 and 0.026. The same bench at ff (`--corner ff`) gives 4.65 and 4.21 dB, with M1 at 0.53 and 0.36, MP1 at 0.30 and 0.35, RF at 0.21 and 0.21 and M2 at 0.21 and 0.15.
 
 ## Wake from a forced high state (wake_high)
 
-The state that the sleep switches prevent was forced with initial conditions: in and y at vdd - 0.1 V and out at 1.3 V when en rises at 20 ns. The tone settles 662 ns after the edge, against 212 ns from the en-low state, because the follower cannot pull the 1 nF down and only the sink discharges it. That is the case that the defined sleep state removes.
-
-## Not run
-
-The loop-gain probe inside RF with rfin open was not run, since RF sits inside lna_core and a probe would need a changed netlist. Stability against every passive termination is judged from Rollett K and abs(Delta) over 10 MHz to 10 GHz instead.
+The state that the sleep switches prevent is forced with initial conditions, in and y at vdd - 0.1 V and out at 1.3 V, and en rises at 20 ns. By the edge the sleep switch has pulled y to 0.51 V, while in is still at 1.31 V and out at 1.30 V. The tone settles 405 ns after the edge in the high range with a gain of 16.5 dB, and 428 ns after it in the low range with 4.06 dB. From the en-low state it settles in 98 ns and 148 ns (`signoff sim signoff/ibawave.toml wake --corner tt --schematic --samples 0`). The follower cannot pull the 1 nF down and only the sink discharges it, which is the case that the defined sleep state removes.
