@@ -14,6 +14,9 @@ cin p1 rfin 100p
 cout rfout p2 1n
 vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
+* the awake operating point, as a start for the solver
+.include awake.nodeset
+
 .control
 sp dec 50 10meg 10g
 let Rbase = 50

@@ -16,6 +16,9 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 
+* the awake operating point, as a start for the solver
+.include awake.nodeset
+
 .control
 save v(emf) v(load) v(step) v(rfin)
 tran 20p 1000n 0 20p
