@@ -13,3 +13,18 @@ The low range is selected by low_gain. Its rows ask for a step of 10 to 14 dB in
 | 7 | on the core with the feedback capacitor: 24, 20 and 12 units with gates of 480, 400 and 120 um NMOS and twice that PMOS | 10.5 dB | 0.5 dB | 13.1 dB |
 
 Attempt 7 is the present design; its step at tt and ff comes from the sign-off configuration's range bench. Every return sits at mid-rail, near 0.9 V at tt and 1.0 V at ss, so at ss with 1.62 V and -40 C neither half of a transmission gate has much more than a threshold of gate drive, and the low range does not switch in. A single-device run at ss and -40 C gave the PMOS at L = 0.15 um a threshold of 0.99 V with its body at its source, and the NMOS 0.78 V with its body at its source and 0.92 V with its body at vss, against 0.9 to 1.0 V of gate drive (attempt 6). Before the feedback capacitor, larger gates put enough capacitance on n1 and n2 to raise S11 above -9 dB at ss and the noise figure above 5 dB at ff (attempt 3); the feedback capacitor gave S11 the margin that attempt 7 spends. In attempt 4 the capacitors' junction and channel capacitance to the substrate kept the shunts partly in circuit when the switches were off. A shunt switched by a device whose source sits at a rail, with a MIM capacitor (whose plates have little capacitance to the substrate) as the DC block, is the next attempt.
+
+## Switches at the rails
+
+The low range was rebuilt so that no switch channel sits at a mid-rail node (ibawave architecture, Gain and match). Stage 1 is split into kept and steered unit pairs, the steered M1 and MP1 fingers are switched off at their sources by switches at vss and vdd, an active termination at in restores the match, and a stage-3 extension carries the larger source current. Each attempt below was run on the schematic with a scratch deck that takes the S-parameters of both ranges from 100 to 900 MHz at their own operating points, through the corner headers of `signoff sim`. The step is given at 100, 500 and 900 MHz.
+
+| Attempt | Change | tt step | ss step | ff step |
+|---|---|---|---|---|
+| 8 | 12 of 74 unit pairs kept (the plan's sixth), termination of 19 units, stage-3 extension of 7 M3 fingers and 7 MP3 units | 9.8, 10.3, 10.5 dB | 9.7, 10.2, 10.5 dB | 9.9, 10.4, 10.6 dB |
+| 9 | 10 unit pairs kept | 11.2, 11.7, 11.8 dB | 11.1, 11.6, 11.8 dB | 11.2, 11.8, 11.9 dB |
+| 10 | 9 unit pairs kept | 12.0, 12.5, 12.6 dB | 11.9, 12.4, 12.5 dB | 12.0, 12.6, 12.7 dB |
+| 11 | attempt 10 with MP1's source switch halved to 1200 um | 11.8, 12.3, 12.4 dB | 11.7, 12.2, 12.3 dB | 11.9, 12.5, 12.5 dB |
+
+Attempt 10 is the present design. The step is flat to within 0.7 dB across the band at every corner, because the steered fingers take their share of stage 1's gain at every frequency and nothing in the low range returns to a replica. Over the supply and temperature range of the three corners the step spans 10.7 dB (ss, 1.98 V, -40 C) to 13.7 dB (ff, 1.62 V, 85 C), since the high range's loop gain still moves with the supply. Attempt 11 cost 0.2 dB of S21 and 3 % of stage 1's current in the high range for no gain in the step, and was reverted. P1dB in the low range with attempt 10 is -10.2 dBm at tt and -13.1 dBm at ss, and -13.1 dBm at worst over the supply and temperature range, from the compression bench on the schematic.
+
+With attempt 10 the low range's operating point at ff, 1.98 V, -40 C was reached only through ngspice's transient fallback, which reads low_gain's first transient value and so solved the high range: the range bench then saw no step. The steered sources, left open by their switches, have no defined level, and the solver's gmin stepping did not converge there. The range bench now selects its range with a DC source of its own, so that an operating point from the fallback stands in the range selected, and the termination's open sources are pulled to the far rail by one-finger devices that are on only while their switches are off. A scratch run with the same pulls on the steered sources of the core converged at that crossing; they are not in the drawn core, and the fallback at the cold crossings stays open in the design review.
