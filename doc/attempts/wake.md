@@ -33,3 +33,16 @@ The core was retargeted to a loop gain near 16, and the bias gained line filters
 | 16 | boost switches moved to the rails and widened | 129 ns | 214 ns | 70 ns |
 
 In attempts 6 to 9 the input was still far below its level when pre ended. The line filters held vbp2 and vbp3 with a time constant of about 170 ns (attempt 6), and in attempt 9 g1 stayed some 0.15 V above vbp1 through the small switch, so MP1 carried a fraction of its current. With PMOS capacitors on the lines the pre pulse shortened, because a PMOS capacitor has almost no capacitance while its line sits at vdd, and with the narrow hold switch y rose to 1.2 V during pre at ss and drove out upward. In attempts 13 to 15 vbp2 left pre about 70 mV away from its final level, because the boost's switches dropped part of the supply at mid-rail, and the 21 kohm filter then took some 170 ns to bring MP2's bias back; the 60 pF returns did the same through their 1 kohm diodes. With the switches at the rails the boosted replicas and masters sit at the level they keep (attempt 16). Attempt 16 is the present design; its sign-off figures are in the README.
+
+## Third revision
+
+The low range was rebuilt with its switches at the rails, which removed the vret0 replica and its 26.5 pF capacitor and the shunts from in, n1 and n2. Each attempt below was run with `signoff sim signoff/ibawave.toml wake --corner tt,ss,ff --schematic --samples 0` on the schematic of this revision, wake_ns in the high range and wake_low_ns with low_gain high in brackets.
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 17 | the rebuilt low range, bias unchanged | 98 ns (146 ns) | 149 ns (214 ns) | 79 ns (96 ns) |
+| 18 | attempt 17 with vbp1's boost switch four times wider | 98 ns (149 ns) | 162 ns (217 ns) | 70 ns (94 ns) |
+| 19 | attempt 18 with vbp2's boost switch four times wider | 108 ns (156 ns) | 155 ns (223 ns) | 85 ns (104 ns) |
+| 20 | attempt 19 with a smaller timer capacitor and a stronger preb driver | 98 ns (147 ns) | 150 ns (215 ns) | 70 ns (96 ns) |
+
+With attempt 17 the tone at ss no longer overshoots when pre ends, and wake at ss is 149 ns against the 200 ns aimed at. The 1.6 dB overshoot and its 100 ns decay of the earlier revision went with the range's shunts and their returns, which charged through their replicas' diodes after pre. Attempts 18 to 20 gave nothing at ss and were reverted, so attempt 17 is the present design; its sign-off figures are in the README. With low_gain high the wake includes the low range's own settling after pre, about 65 ns at ss.
