@@ -45,4 +45,4 @@ The low range was rebuilt with its switches at the rails, which removed the vret
 | 19 | attempt 18 with vbp2's boost switch four times wider | 108 ns (156 ns) | 155 ns (223 ns) | 85 ns (104 ns) |
 | 20 | attempt 19 with a smaller timer capacitor and a stronger preb driver | 98 ns (147 ns) | 150 ns (215 ns) | 70 ns (96 ns) |
 
-With attempt 17 the tone at ss no longer overshoots when pre ends, and wake at ss is 149 ns against the 200 ns aimed at. The 1.6 dB overshoot and its 100 ns decay of the earlier revision went with the range's shunts and their returns, which charged through their replicas' diodes after pre. Attempts 18 to 20 gave nothing at ss and were reverted, so attempt 17 is the present design; its sign-off figures are in the README. With low_gain high the wake includes the low range's own settling after pre, about 65 ns at ss.
+With attempt 17 the tone at ss no longer overshoots when pre ends, and wake at ss is 149 ns against the 200 ns aimed at. The 1.6 dB overshoot and its 100 ns decay of the earlier revision are gone. The revision removed the range's shunts and the vret0 return, which charged through a replica's diode after pre, and they are the likely cause, but no run isolated one change. Attempts 18 to 20 gave nothing at ss and were reverted, so attempt 17 is the present design; its sign-off figures are in the README. With low_gain high the wake includes the low range's own settling after pre, about 65 ns at ss.
