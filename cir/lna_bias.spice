@@ -9,7 +9,7 @@ xmen3n pd awake vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=4 ad=0.58 as=0.87 
 xmen3p pd awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
 
 * pre pulse timer
-* the timer current is a quarter of the unit current, four master-shaped pmos in series, so pre
+* four master-shaped pmos in series carry 0.16 to 0.18 of a unit current into the timer, so pre
 * tracks the reference across corners
 xmtc1 tc1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtc2 tc2 vbp2 tc1 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -106,8 +106,8 @@ xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * return replicas
 * each is a one-unit diode at one unit current, in the shape of the device whose gate its port faces,
-* so the load or shunt returned to it carries no current. the returns must stay ac grounds down to
-* 100 mhz: vret0 has 30 pf of nmos capacitor (44 fingers of 20 um by 4 um), vret1 and vret2 60 pf.
+* so the load returned to it carries no current. the returns must stay ac grounds down to 100 mhz:
+* vret1 and vret2 each have 88 fingers of 20 um by 4 um of nmos capacitor, 53 pf at their bias at tt.
 xmpr1 vret1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34

@@ -7,7 +7,8 @@ reason for none) and the bench or run that covers it. Rows R1 to R11 are from th
 rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circuit was simulated. Rows S1 to S8 are from the review of
 the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
 in the README. Rows L1 to L8 were met while the core was drawn; their figures are from runs on
-intermediate drawings, except where a row of the sign-off run is named.
+intermediate drawings, except where a row of the sign-off run is named. Rows U1 to U9 are from the review of the drawn amplifier and V1 to V4 from the review of the third
+plan; rows W1 to W4 were met while the low range was rebuilt and the core drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +248,88 @@ intermediate drawings, except where a row of the sign-off run is named.
      - Ring sides stop at the strips they join, riser positions are on a 10 nm grid and keep their
        spacing from risers of their own net, and jogs are drawn from the lesser coordinate.
      - drc of signoff/lna_core.toml
+   * - U1
+     - The low range's transmission gates sat at mid-rail, and their conduction was set by supply and temperature: 2.2 kohm at ss, 1.62 V, -40 C against shunts of 42 to 84 ohm, so the low range did not switch in at ss.
+     - serious
+     - Shunts and returns removed. 65 of stage 1's 74 unit pairs switch off at their sources through switches at vss and vdd, and an active termination at in, switched at the rails, restores the match. Met at every corner and over 1.62 to 1.98 V and -40 to 85 C.
+     - range and compression benches (rows range_*, range_*_supply, p1db_low, p1db_low_supply); doc/attempts/range.md, attempts 8 to 11
+   * - U2
+     - The old low range's step held only near 500 MHz (5.7 dB at 100 MHz at tt) and its S21 tilted by 8.4 dB across the band.
+     - serious
+     - The steered units take their share of stage 1's gain at every frequency, and no return is left in the range. The step is flat to within 0.7 dB at each corner.
+     - range bench, step at 100, 500 and 900 MHz (rows range_step_min, range_step_max and their _supply rows)
+   * - U3
+     - The stage currents move some 20 % across the supply range, because the PMOS sources see a drain-source voltage that follows vdd.
+     - serious
+     - Not done in this revision. The range step moves with it, 10.7 to 13.7 dB over the supply and temperature range on the schematic.
+     - pending: the noise figure at the hot, low-supply crossing
+   * - U4
+     - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback.
+     - moderate
+     - The awake nodeset brought to the present circuit and given to the sparam and upset benches. The range bench selects its range with a DC source of its own, so a fallback still stands in the range asked for. The steered sources of stage 1 are open in the low range, and a scratch run with pulls on them converged at ff, 1.98 V, -40 C; the pulls are not in the drawn core. The fallback at the cold crossings is not closed.
+     - run logs of the sign-off run
+   * - U5
+     - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
+     - moderate
+     - With the rebuilt low range the overshoot is gone and wake at ss is 149 ns on the schematic. Three further changes to the boosts and the timer gave nothing and were reverted.
+     - wake and rewake at every corner in both ranges (rows wake, rewake, wake_low, rewake_low); doc/attempts/wake.md, attempts 17 to 20
+   * - U6
+     - Capacitor values in the comments were not the values at the devices' bias.
+     - moderate
+     - Comments of the core and the termination give each capacitor at its bias at tt and ss, measured by benches/review/caps.sp. The bias block's comments are not yet brought to their bias.
+     - benches/review/caps.sp; block notes
+   * - U7
+     - The high range peaks near 35 to 50 MHz, out of band.
+     - moderate
+     - Not done in this revision.
+     - none yet
+   * - U8
+     - The start-up row times the kick at the end of pre, not the reference's own start.
+     - minor
+     - The bench prints ref_settle_ns, the reference's own settling before the kick, beside ref_start_ns.
+     - startup bench; tests/test_startup.py
+   * - U9
+     - The low range's P1dB missed -15 dBm at ss, 1.98 V, -40 C.
+     - minor
+     - The stage-3 extension carries the larger source current. P1dB in the low range is -13.1 dBm at worst over the supply and temperature range on the schematic.
+     - compression bench with at (row p1db_low_supply)
+   * - V1
+     - Steering three quarters of stage 1 off gave a step of only 8 to 9 dB, because the steered devices' output conductance leaves with them.
+     - serious
+     - The kept part was solved by simulation: 12 pairs gave 9.7 to 10.6 dB, 9 pairs 11.9 to 12.7 dB at the three corners.
+     - range bench (rows range_step, range_step_min, range_step_max); doc/attempts/range.md
+   * - V2
+     - The low range's P1dB would come to about -18 dBm at ss.
+     - serious
+     - Stage-3 extension of 7 M3 fingers and 7 MP3 units switched in at the rails.
+     - compression bench (rows p1db_low, p1db_low_supply)
+   * - V3
+     - A master's drain cannot be held at its slaves' level by a cascode or follower.
+     - moderate
+     - Not done in this revision; the termination's PMOS is of MP1's shape on vbp1, so its supply error is MP1's.
+     - none yet
+   * - V4
+     - The source switches and their drivers load lg and lgb with picofarads, and no bench ran a wake with low_gain high.
+     - moderate
+     - Tapered driver chains for lg and lgb; the wake and rewake benches run in both ranges.
+     - rows wake_low and rewake_low; range_switch
+   * - W1
+     - With 9 kept pairs the low range's operating point at ff, 1.98 V, -40 C fell back to the transient solution, which took low_gain's first value and solved the high range: the range bench saw no step.
+     - serious
+     - The range bench selects its range with a DC source of its own, and the termination's open sources are pulled to the far rail.
+     - range bench with at (row range_step_supply)
+   * - W2
+     - Halving MP1's source switch to 1200 um cost 0.2 dB of S21 and 3 % of stage 1's current in the high range.
+     - minor
+     - Kept at 2400 um.
+     - doc/attempts/range.md, attempt 11
+   * - W3
+     - The core drawn again loses 0.65 dB of in-to-y gain at ff against its schematic, and core_gain is 17.7 dB there against 18 dB. The schematic's own margin at ff is 0.3 dB, and the split stage 1 and its switches add device capacitance at n1.
+     - serious
+     - Not mended in this revision; listed on signoff/pending. S21 of the whole amplifier at ff stays above its limit.
+     - signoff/lna_core.toml (row core_gain)
+   * - W4
+     - The layout's 7-finger extension devices ended on a dummy tied to y, and Magic gave all of y's diffusion to the dummy.
+     - minor
+     - The diffusion stops at the last drain and the end dummy sits off it.
+     - lvs of signoff/lna_core.toml

@@ -1,6 +1,6 @@
 # ibawave
 
-ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as hard IP on SKY130 for the sensing path of a cognitive-radio receiver. It runs from 1.8 V and is woken by its en pin for short bursts. A three-stage common-source core with resistive shunt feedback matches 50 ohm without inductors. Every stage is biased from a constant-gm beta multiplier whose resistor is made of the same res_high_po unit as the loads, so each stage gain is a ratio of like resistors rather than a product of process and temperature. A second, lower gain range for strong-signal bands is selected by the low_gain pin.
+ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as hard IP on SKY130 for the sensing path of a cognitive-radio receiver. It runs from 1.8 V and is woken by its en pin for short bursts. A three-stage common-source core with resistive shunt feedback matches 50 ohm without inductors. Every stage is biased from a constant-gm beta multiplier whose resistor is made of the same res_high_po unit as the loads, so each stage gain is a ratio of like resistors rather than a product of process and temperature. A second gain range, about 12 dB lower for strong-signal bands, is selected by the low_gain pin. It switches most of the first stage off at its sources and an active termination on at the input, with every switch at a rail.
 
 ```
   en, low_gain --> lna_bias: enable buffer, pre timer, mirrors, replicas, range select, switches
@@ -8,7 +8,7 @@ ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as 
   lna_ref ------------+         v                                                      v
   rfin --||-- in [ lna_core: M1 -> M2 -> M3, RF and Cf from y to in ] y, n2 --> [ lna_buffer ] rfout --||-- 50 ohm
         100 pF    |   (off chip)                                                         1 nF (off chip)
-                  +-- [ lna_range: shunts from in, n1 and n2, switched by lg ]
+                  +-- [ lna_range: active termination at in, switched at the rails by lg ]
 ```
 
 ## Results
@@ -44,7 +44,7 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 | IIP3 from the model, tones at 500 and 510 MHz | -10.9 dBm | -14.3 dBm (ss) |
 <!-- end results -->
 
-At ss the low range does not switch in, so the range bench fails there and the sign-off run records no range figure at any corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
+The first table holds the range rows at their worst corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
 
 <!-- low_range -->
 | Figure | tt | ff |
@@ -77,8 +77,8 @@ The logic levels leave 0.2 V beyond the switching points of the two inputs, whic
 
 | Block | File | Function |
 |---|---|---|
-| lna_core | cir/lna_core.spice, drawn by layout/lna_core.py | three DC-coupled common-source stages with PMOS transconductors in stages 1 and 2, RF and Cf feedback, level-shift sink, gate-line bypass, sleep, pre and y hold switches |
-| lna_range | cir/lna_range.spice | the low range's switched shunts from in, n1 and n2 to their return replicas |
+| lna_core | cir/lna_core.spice, drawn by layout/lna_core.py | three DC-coupled common-source stages with PMOS transconductors in stages 1 and 2, stage 1 split into kept and steered units with source switches at the rails, a switched stage-3 extension, RF and Cf feedback, level-shift sink, gate-line bypass, sleep, pre and y hold switches |
+| lna_range | cir/lna_range.spice | the low range's active termination at in: a diode of NMOS units fed by PMOS units of MP1's shape, each switched at a rail |
 | lna_buffer | cir/lna_buffer.spice | NMOS source follower in an isolated p-well, sink driven in antiphase from n2, sleep divider |
 | lna_ref | cir/lna_ref.spice | cascoded constant-gm beta multiplier with start-up |
 | lna_bias | cir/lna_bias.spice | enable buffer, pre pulse timer, mirrors, line filter, return and y replicas with their pre boosts, range select, power-down switches |
@@ -113,18 +113,18 @@ In a fresh clone `make venv` must come first, because the benches' posts run in 
 |---|---|---|
 | sparam | benches/sparam.sp | s21_min_db, s21_500m_db, s11_max_db, k_min, delta_max, s11_900m_db, rezin_900m_ohm |
 | noise | benches/noise.sp | nf_max_db from 200 to 900 MHz, referred to a 290 K source |
-| wake | benches/wake.sp | wake_ns and tone_gain_db from the en-low state under a -30 dBm tone, and pre_ns, the end of the wake pulse |
-| rewake | benches/rewake.sp | the same after a 90 ns sleep |
+| wake | benches/wake.sp | wake_ns and tone_gain_db from the en-low state under a -30 dBm tone, and pre_ns, the end of the wake pulse; wake_low_ns and tone_gain_low_db the same with low_gain high |
+| rewake | benches/rewake.sp | the same after a 90 ns sleep, in both ranges (rewake_ns, rewake_low_ns) |
 | upset | benches/upset.sp | the tone's gain after a 0.6 V step at the source lifts in |
 | supply | benches/supply.sp | idd_on_ma and idd_on_low_ma in the two ranges, and the off current 1, 10 and 100 us after en falls |
-| startup | benches/startup.sp | ref_start_ns from a zero-current state, with iref_ua beside it |
+| startup | benches/startup.sp | ref_start_ns from a zero-current state, which the kick at the end of the wake pulse sets, ref_settle_ns, the reference's own settling before that, and iref_ua |
 | compression | benches/compression.sp | ip1db_dbm and ip1db_low_dbm, the input P1dB of a 500 MHz tone stepped upward from -50 dBm in the high and the low range, with the small-signal gain of each |
 | core | benches/core.sp | gain_in_y_db, the gain from in to y at 500 MHz, and buffer_db, the buffer's gain from y into 50 ohm |
 | model | ibawave.characterise (a command bench) | s21_error_db, the size of the difference between the chain model's S21 at 500 MHz and the whole chain's on transistors, iip3_dbm from the model with tones at 500 and 510 MHz, and the model's S21, S11, noise figure and P1dB in both ranges with its named core parameters (doc/model.md) |
-| range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
+| range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, the fall at 100 and 900 MHz and its smallest and largest from 100 to 900 MHz (range_step_100m_db, range_step_900m_db, range_step_min_db, range_step_max_db), and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
 | twotone | benches/twotone.sp | iip3_dbm, the input third-order intercept of two tones at 500 and 510 MHz in the high range, with iip3_spread_db and im3_slope across the levels, im3_dbc at the top level (im3_tone_dbm), twotone_gain_db and floor_dbc; outside CI, in benches/twotone/twotone.toml |
 
-signoff/lna_core.toml holds the drawn core alone, with Magic's and KLayout's DRC, netgen's LVS against cir/lna_core.spice, extraction of capacitance only, the core's area, and one row from the core bench. That bench holds lna_core among its bias, range shunts and buffer as transistors, in the high range, fed through 100 pF from a 50 ohm source. Its row, core_gain, asks of the gain from in to y what an S21 of 14 dB at every corner needs (ibawave architecture, Gain and match) once the buffer's loss from y into 50 ohm is added, and gives its reason in the configuration.
+signoff/lna_core.toml holds the drawn core alone, with Magic's and KLayout's DRC, netgen's LVS against cir/lna_core.spice, extraction of capacitance only, the core's area, and one row from the core bench. That bench holds lna_core among its bias, termination and buffer as transistors, in the high range, fed through 100 pF from a 50 ohm source. Its row, core_gain, asks of the gain from in to y what an S21 of 14 dB at every corner needs (ibawave architecture, Gain and match) once the buffer's loss from y into 50 ohm is added, and gives its reason in the configuration.
 
 The compression bench steps the tone inside one transient for each range, because a fresh start at each level would measure the 1 nF's recovery instead of the compression.
 
