@@ -39,7 +39,7 @@ layout-picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_core.gds
 
 review: venv
-	@for bench in op loop contributions wake_high; do signoff sim benches/review/review.toml $$bench --corner tt || exit 1; done
+	@for bench in op loop caps contributions wake_high; do signoff sim benches/review/review.toml $$bench --corner tt || exit 1; done
 
 blocks: venv
 	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block lna_bias_levels; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done

@@ -4,7 +4,7 @@ ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as 
 
 ```
   en, low_gain --> lna_bias: enable buffer, pre timer, mirrors, replicas, range select, switches
-                      ^ iref    | vbp1 vbp2 vbp3 vbnl vret0 vret1 vret2 vyp pd pre lg   | vbnb
+                      ^ iref    | vbp1 vbp2 vbp3 vbnl vret1 vret2 vyp pd pre lg lgb   | vbnb
   lna_ref ------------+         v                                                      v
   rfin --||-- in [ lna_core: M1 -> M2 -> M3, RF and Cf from y to in ] y, n2 --> [ lna_buffer ] rfout --||-- 50 ohm
         100 pF    |   (off chip)                                                         1 nF (off chip)

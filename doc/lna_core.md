@@ -81,4 +81,4 @@ On the drawing with the range switches, row core_gain reads 18.7 dB at tt, 19.0 
 
 ## Figures
 
-The core is judged in the whole amplifier by the sign-off rows, on its extracted netlist; see the README for the results. The core alone is judged by `signoff run signoff/lna_core.toml`: DRC in Magic and KLayout, LVS against cir/lna_core.spice, capacitance-only extraction, the gain from in to y at 500 MHz among its bias, range shunts and buffer (row core_gain, bench benches/core.sp), and the layout fault tests/faults/core_feedback_line.patch, which lvs catches.
+The core is judged in the whole amplifier by the sign-off rows, on its extracted netlist; see the README for the results. The core alone is judged by `signoff run signoff/lna_core.toml`: DRC in Magic and KLayout, LVS against cir/lna_core.spice, capacitance-only extraction, the gain from in to y at 500 MHz among its bias, termination and buffer (row core_gain, bench benches/core.sp), and the layout fault tests/faults/core_feedback_line.patch, which lvs catches.

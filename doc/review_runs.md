@@ -8,7 +8,7 @@ In the high range at tt, in, n1 and n2 sit at 0.892, 0.870 and 1.010 V, y at 1.0
 
 In the low range at tt the nine kept pairs carry 0.69 mA and give 5.6 and 7.2 mS, and the steered units carry under 1 nA. M2 keeps 1.23 mA. M3 with the extension carries 1.32 mA and MP3 with its extension 1.73 mA. The termination carries 1.39 mA for 11.6 mS. in moves by under 1 mV and n1 by 2 mV, n2 falls by 14 mV and y rises by 25 mV. The supply current at the operating point is 8.37 mA.
 
-The same bench at ss and ff (`--corner ss`, `--corner ff`) gives stage 1 3.27 and 8.39 mA, M2 0.82 and 1.73 mA and M3 0.63 and 1.35 mA in the high range, and 11.1 mA of supply current becomes 7.17 and 16.97 mA. In the low range the termination carries 0.88 and 2.22 mA and the steered units stay off at both corners. Stage 1's current per unit departs furthest from its master's at these corners, 44.2 uA at ss against iref's 57.5 uA and 113.4 uA at ff against iref's 100.5 uA, since MP1's VDS falls below its master's VSG at ss and rises above it at ff.
+The same bench at ss and ff (`--corner ss`, `--corner ff`) gives stage 1 3.27 and 8.40 mA, M2 0.82 and 1.73 mA and M3 0.63 and 1.35 mA in the high range, and 11.1 mA of supply current becomes 7.17 and 16.98 mA. In the low range the termination carries 0.88 and 2.22 mA and the steered units stay off at both corners. Stage 1's current per unit departs furthest from its master's at these corners, 44.2 uA at ss against iref's 57.5 uA and 113.5 uA at ff against iref's 100.5 uA, since MP1's VDS falls below its master's VSG at ss and rises above it at ff.
 
 ## Capacitors at their bias (caps)
 
@@ -20,8 +20,8 @@ At 500 MHz and tt the stage gains are 4.44, 1.48 and 1.44 in the high range and 
 
 ## Noise contributions (contributions)
 
-The bench gives the noise figure and each device's share of the excess noise factor F - 1 in the high range. At tt the noise figure is 4.24 dB at 200 MHz and 3.84 dB at 900 MHz, F - 1 being 1.66 and 1.42. The bench prints the kept and steered parts of stage 1 apart. Summed, M1 gives 0.57 and 0.37, MP1 0.25 and 0.29, RF 0.16 and 0.15 and M2 0.18 and 0.13 at 200 and 900 MHz. The buffer's follower and sink, M3, R1, R2, MLS, MP3 and MP2 each give 0.025 to 0.07, and the two source switches of stage 1 together 0.024 and 0.026. The same bench at ff (`--corner ff`) gives 4.65 and 4.21 dB, with M1 at 0.53 and 0.36, MP1 at 0.30 and 0.35, RF at 0.21 and 0.21 and M2 at 0.21 and 0.15.
+The bench gives the noise figure and each device's share of the excess noise factor F - 1 in the high range. At tt the noise figure is 4.24 dB at 200 MHz and 3.84 dB at 900 MHz, F - 1 being 1.66 and 1.42. The bench prints the kept and steered parts of stage 1 apart. Summed, M1 gives 0.57 and 0.37, MP1 0.25 and 0.29, RF 0.16 and 0.15 and M2 0.18 and 0.13 at 200 and 900 MHz. The buffer's follower and sink, M3, R1, R2, MLS, MP3 and MP2 each give 0.025 to 0.07, and the two source switches of stage 1 together 0.024 and 0.026. The same bench at ff (`--corner ff`) gives 4.64 and 4.21 dB, with M1 at 0.53 and 0.36, MP1 at 0.30 and 0.35, RF at 0.21 and 0.21 and M2 at 0.21 and 0.15.
 
 ## Wake from a forced high state (wake_high)
 
-The state that the sleep switches prevent is forced with initial conditions, in and y at vdd - 0.1 V and out at 1.3 V, and en rises at 20 ns. By the edge the sleep switch has pulled y to 0.51 V, while in is still at 1.31 V and out at 1.30 V. The tone settles 405 ns after the edge in the high range with a gain of 16.5 dB, and 428 ns after it in the low range with 4.06 dB. From the en-low state it settles in 98 ns and 148 ns (`signoff sim signoff/ibawave.toml wake --corner tt --schematic --samples 0`). The follower cannot pull the 1 nF down and only the sink discharges it, which is the case that the defined sleep state removes.
+The state that the sleep switches prevent is forced with initial conditions, in and y at vdd - 0.1 V and out at 1.3 V, and en rises at 20 ns. By the edge the sleep switch has pulled y to 0.51 V, while in is still at 1.31 V and out at 1.30 V. The tone settles 400 ns after the edge in the high range with a gain of 16.5 dB, and 413 ns after it in the low range with 4.06 dB. From the en-low state it settles in 129 ns and 139 ns (`signoff sim signoff/ibawave.toml wake --corner tt --schematic --samples 0`). The follower cannot pull the 1 nF down and only the sink discharges it, which is the case that the defined sleep state removes.
