@@ -1,6 +1,6 @@
 # Crossings
 
-Before the corners count as closed, the benches run once outside CI at the crossings of the specification's ranges: slow and cold with low passives, fast and hot at 1.62 V, fast and hot with high passives, and slow and cold at 1.98 V. benches/crossings/crossings.toml adds these four corners to the sign-off configuration. The table below was written by ibawave.results from one run of `signoff sim benches/crossings/crossings.toml sparam noise wake rewake startup supply range compression upset --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply --samples 0`, with lna_core extracted from its drawn layout and the other blocks as schematic transistors; `make crossings` repeats that run and rewrites the table. The rows of the active current are set at tt alone and are printed here for reference.
+Before the corners count as closed, the benches run once outside CI at the crossings of the specification's ranges: slow and cold with low passives, fast and hot at 1.62 V, fast and hot with high passives, and slow and cold at 1.98 V. benches/crossings/crossings.toml adds these four corners to the sign-off configuration. The table below was written by ibawave.results from one run of `signoff sim benches/crossings/crossings.toml sparam noise wake rewake startup supply range compression upset --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply --samples 0`, with lna_core extracted from its drawn layout and the other blocks as schematic transistors; `make crossings` repeats that run and rewrites the table. That run was made on the previous revision, before the low range was rebuilt at the rails, and has not been repeated on this one. The rows of the active current are set at tt alone and are printed here for reference.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
