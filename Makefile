@@ -21,9 +21,11 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# the configuration simulates the core as extracted from its drawing, so the drawing comes first
+# the drawing comes first, because the configuration's layout key needs it. the benches run on the
+# schematic core here, since a transient on the extracted core takes some 20 minutes; make check runs
+# them on the extracted core
 typical: venv gds
-	signoff sim signoff/ibawave.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
+	signoff sim signoff/ibawave.toml $(BENCHES) --corner tt --schematic --samples 0 -j $(JOBS) --out build/signoff/typical
 
 test: venv
 	$(VENV)/bin/python -m pytest tests -q

@@ -134,3 +134,8 @@ def figures(high_path, low_path, frequency):
         "small_signal_gain_db": small,
         "small_signal_gain_low_db": small_low,
     }
+
+
+def low_figures(low_path, frequency):
+    small_low, point_low = from_file(low_path, sweep, frequency)
+    return {"ip1db_low_dbm": point_low, "small_signal_gain_low_db": small_low}

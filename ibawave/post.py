@@ -10,6 +10,7 @@ FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"],
          "wake": ["wake.txt", "wake_low.txt"], "rewake": ["wake.txt", "wake_low.txt"],
          "upset": ["upset.txt"],
          "compression": ["compression_high.txt", "compression_low.txt"],
+         "compression_low": ["compression_low.txt"],
          "range": ["range_high.s2p", "range_low.s2p", "range_noise.txt", "range.txt"],
          "twotone": ["twotone.txt"]}
 RENAMED = {
@@ -27,6 +28,8 @@ TONE_FREQUENCY = 500e6
 def measure(bench, paths):
     if bench == "compression":
         return compression.figures(*paths, TONE_FREQUENCY)
+    if bench == "compression_low":
+        return compression.low_figures(*paths, TONE_FREQUENCY)
     if bench == "range":
         return low_range.figures(*paths, TONE_FREQUENCY)
     path = paths[0]

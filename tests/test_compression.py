@@ -185,3 +185,21 @@ def test_post_fails_on_bad_input(tmp_path, run_post, damage):
     assert code != 0
     assert out == ""
     assert "compression_high.txt" in err
+
+
+def test_post_of_the_low_range_alone(tmp_path, run_post):
+    write_sweep(tmp_path / "compression_low.txt", limited_cubic(cubic_for(-14.5)))
+    code, out, err = run_post("compression_low", tmp_path)
+
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert set(figures) == {"ip1db_low_dbm", "small_signal_gain_low_db"}
+    assert figures["ip1db_low_dbm"] == pytest.approx(-14.5, abs=0.03)
+
+
+def test_post_of_the_low_range_alone_fails_without_its_record(tmp_path, run_post):
+    code, out, err = run_post("compression_low", tmp_path)
+
+    assert code != 0
+    assert out == ""
+    assert "compression_low.txt" in err

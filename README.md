@@ -92,7 +92,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 
 | Command | What it does |
 |---|---|
-| `make` | makes the virtual environment (.venv) and runs every bench of the whole amplifier at tt |
+| `make` | makes the virtual environment (.venv), draws the core, and runs every bench of the whole amplifier at tt on the schematic core |
 | `make gds` | draws the core into build/gds/lna_core.gds with layout/lna_core.py |
 | `make check` | runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in signoff/ |
 | `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
@@ -121,6 +121,7 @@ In a fresh clone `make venv` must come first, because the benches' posts run in 
 | compression | benches/compression.sp | ip1db_dbm and ip1db_low_dbm, the input P1dB of a 500 MHz tone stepped upward from -50 dBm in the high and the low range, with the small-signal gain of each |
 | core | benches/core.sp | gain_in_y_db, the gain from in to y at 500 MHz, and buffer_db, the buffer's gain from y into 50 ohm |
 | model | ibawave.characterise (a command bench) | s21_error_db, the size of the difference between the chain model's S21 at 500 MHz and the whole chain's on transistors, iip3_dbm from the model with tones at 500 and 510 MHz, and the model's S21, S11, noise figure and P1dB in both ranges with its named core parameters (doc/model.md) |
+| compression_low | benches/compression_low.sp | ip1db_low_dbm alone, for the low range's rows over supply and temperature at half the compression bench's time |
 | range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, the fall at 100 and 900 MHz and its smallest and largest from 100 to 900 MHz (range_step_100m_db, range_step_900m_db, range_step_min_db, range_step_max_db), and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
 | twotone | benches/twotone.sp | iip3_dbm, the input third-order intercept of two tones at 500 and 510 MHz in the high range, with iip3_spread_db and im3_slope across the levels, im3_dbc at the top level (im3_tone_dbm), twotone_gain_db and floor_dbc; outside CI, in benches/twotone/twotone.toml |
 
