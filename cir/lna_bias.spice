@@ -41,17 +41,19 @@ xmlg6 lgx awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 
 
 * range drivers
 * lg carries the gates of mp1's 2.4 mm source switch and the low range's nmos switches, lgb those of
-* m1's source switch and the pmos switches, some picofarads each, so each gets a tapered chain
+* m1's source switch and the pmos switches, some picofarads each, so each gets a tapered chain.
+* the chains' pmos are 0.18 um long, because an off pmos of 0.15 um leaks some 40 nA per um at ff
+* and 85 C, the corner of the power-down current.
 xmlg7 lga lgx vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlg8 lga lgx vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmlg8 lga lgx vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmlg9 lgc lga vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmlg10 lgc lga vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmlg10 lgc lga vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmlg11 lg lgc vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmlg12 lg lgc vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmlg12 lg lgc vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmlg13 lgd lgx vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmlg14 lgd lgx vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmlg14 lgd lgx vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmlg15 lgb lgd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmlg16 lgb lgd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmlg16 lgb lgd vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * reference input
 xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ a long finger: the mirrors into the masters set the spread of every stage current under mismatch
