@@ -17,6 +17,8 @@ ROWS = [
     ("p1db", "Input P1dB at 500 MHz, high range", "min", "dBm"),
     ("p1db_low", "Input P1dB at 500 MHz, low range", "min", "dBm"),
     ("range_step", "S21 step between the ranges at 500 MHz", "min", "dB"),
+    ("range_step_min", "Smallest range step, 100 to 900 MHz", "min", "dB"),
+    ("range_step_max", "Largest range step, 100 to 900 MHz", "max", "dB"),
     ("range_s11", "S11, 100 to 900 MHz, low range", "max", "dB"),
     ("range_k", "Rollett K, low range", "min", ""),
     ("range_delta", "abs(Delta), low range", "max", ""),
