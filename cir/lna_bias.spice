@@ -70,8 +70,8 @@ xmp2m vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 
 xmp3m vbp3m vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * vbp1 boost for pre
-* twelve more master units, switched in while pre is high, slew the 14 pF that mp1's gate, cc1 and
-* the bypass put on vbp1 at the same level that the master alone keeps afterwards
+* twelve more master units, switched in while pre is high, slew the 9.3 pF (10.2 pF at ss) that
+* mp1's gate, cc1 and the bypass put on vbp1 at the same level that the master alone keeps afterwards
 xmb1s vb1s preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=12 ad=13.92 as=15.08 pd=99.48 ps=107.77
 xmb1p vbp1 vbp1 vb1s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=192 nf=12 ad=27.84 as=32.48 pd=196.8 ps=229.6
 xmb1w vbp1 pre vb1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
@@ -85,7 +85,7 @@ xmb2w vbp2 pre vb2n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 
 xmb2n vb2n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * line filter
-* about 21 kohm against the core's 8 pf puts vbp3's corner near 1 mhz, which keeps the master's and
+* 21.9 kohm against the core's 5.6 pf puts vbp3's corner at 1.3 mhz at tt, which keeps the master's and
 * the reference's noise off mp3. the filter is shorted while pre is high, so the line settles on the
 * master's own 1/gm during wake. vbp2 needs no filter, because mp2's gate is fed through rg2.
 xfilter3 vbp3m vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=21
@@ -109,7 +109,8 @@ xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * return replicas
 * each is a one-unit diode at one unit current, in the shape of the device whose gate its port faces,
 * so the load returned to it carries no current. the returns must stay ac grounds down to 100 mhz:
-* vret1 and vret2 each have 88 fingers of 20 um by 4 um of nmos capacitor, 53 pf at their bias at tt.
+* vret1 and vret2 each have 88 fingers of 20 um by 4 um of nmos capacitor, 53 pf at their bias at tt,
+* ss and ff.
 xmpr1 vret1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
@@ -142,7 +143,7 @@ xryp4 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp5 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp6 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xmnyp vydiode vydiode vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xcyp vss vyp vss vss sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=245 ps=286 $ 8 pf holds vyp while the core's mismatch current flows into it
+xcyp vss vyp vss vss sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=245 ps=286 $ 7.4 pf at y's level holds vyp while the core's mismatch current flows into it
 
 * power-down switches
 xmsl1 vbp1 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

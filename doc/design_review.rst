@@ -8,7 +8,7 @@ rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circ
 the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
 in the README. Rows L1 to L8 were met while the core was drawn; their figures are from runs on
 intermediate drawings, except where a row of the sign-off run is named. Rows U1 to U9 are from the review of the drawn amplifier and V1 to V4 from the review of the third
-plan; rows W1 to W4 were met while the low range was rebuilt and the core drawn again.
+plan; rows W1 to W5 were met while the low range was rebuilt and the core drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ plan; rows W1 to W4 were met while the low range was rebuilt and the core drawn 
    * - U4
      - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback.
      - moderate
-     - The awake nodeset brought to the present circuit and given to the sparam and upset benches. The range bench selects its range with a DC source of its own, so a fallback still stands in the range asked for. The steered sources of stage 1 are open in the low range, and a scratch run with pulls on them converged at ff, 1.98 V, -40 C; the pulls are not in the drawn core. The fallback at the cold crossings is not closed.
+     - The awake nodeset brought to the present circuit and given to the sparam and upset benches. The range bench selects its range with a DC source of its own, so a fallback still stands in the range asked for. The low range's operating point at -40 C still falls back in some runs of the range bench. Four scratch changes were run on the schematic with the range bench or its low-range operating point alone at tt, ss and ff, -40 C, 1.62 and 1.98 V: pulls on the open sources of stage 1 (s1n, s1p) and of the stage-3 extension; the nodeset left out or a 1 Tohm shunt on every node; a Newton limit of 1000 steps; the KLU solver. Each removed the fallback at some crossings and brought it at others, so none was kept. The range figures at those crossings agree with their neighbours. The fallback at the cold crossings is not closed.
      - run logs of the sign-off run
    * - U5
      - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
@@ -276,7 +276,7 @@ plan; rows W1 to W4 were met while the low range was rebuilt and the core drawn 
    * - U6
      - Capacitor values in the comments were not the values at the devices' bias.
      - moderate
-     - Comments of the core and the termination give each capacitor at its bias at tt and ss, measured by benches/review/caps.sp. The bias block's comments are not yet brought to their bias.
+     - Comments of the core, the termination and the bias block give each capacitor at its bias, measured by benches/review/caps.sp at tt, ss and ff. vyp's capacitor is read at y's level, where it works during pre.
      - benches/review/caps.sp; block notes
    * - U7
      - The high range peaks near 35 to 50 MHz, out of band.
@@ -333,3 +333,8 @@ plan; rows W1 to W4 were met while the low range was rebuilt and the core drawn 
      - minor
      - The diffusion stops at the last drain and the end dummy sits off it.
      - lvs of signoff/lna_core.toml
+   * - W5
+     - Power-down current was 45.5 uA at ff and 85 C against 5 uA. In sleep the termination's 1 mm PMOS switch is off with its drain pulled to vss, and the last PMOS of the lg driver is off across the supply. At L = 0.15 um an off PMOS leaks some 40 nA per um at ff and 85 C, and these gave 40.4 and 3.5 uA.
+     - serious
+     - The PMOS switch and the drivers' PMOS are 0.18 um long, where the leakage is some 0.15 nA per um. Power-down current is 1.06 uA at ff on the schematic.
+     - supply bench (row idd_off)

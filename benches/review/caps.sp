@@ -1,4 +1,4 @@
-ibawave capacitors of the core and rg1, each alone at its awake bias, at 1 MHz
+ibawave capacitors of the core and of the bias lines, with rg1 and vbp3's filter, each alone at its awake bias, at 1 MHz
 .include ../../cir/ibawave.spice
 
 vdd vdd 0 {vdd}
@@ -44,6 +44,19 @@ xcf gcf 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 vgnl gnl 0 dc 0 ac 1
 xcbnl gnl 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
+* nmos capacitors of lna_bias on vret1, vret2 and vyp
+vgr_1 gret1 0 dc 0 ac 1
+xcr1 0 gret1 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
+vgr_2 gret2 0 dc 0 ac 1
+xcr2 0 gret2 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
+vgyp gyp 0 dc 0 ac 1
+xcyp 0 gyp 0 0 sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=245 ps=286
+
+* vbp3's filter between two sources at vbp3
+vgf3 gf3 0 dc 0 ac 1
+vbf3 bf3 0 dc 0
+xfilter3 gf3 bf3 0 sky130_fd_pr__res_high_po w=0.35 l=21
+
 * rg1 between two sources at vbp1, carrying no dc as in the core
 vgr1 gr1 0 dc 0 ac 1
 vbr1 br1 0 dc 0
@@ -62,6 +75,10 @@ let bias_c1 = v(rfin) - v(xdut.vbp1)
 let bias_c2 = v(xdut.n1) - v(xdut.vbp2)
 let bias_cf = v(xdut.y) - v(rfin)
 let bias_nl = v(xdut.vbnl)
+let bias_ret1 = v(xdut.vret1)
+let bias_ret2 = v(xdut.vret2)
+* vyp is held at y's awake level only while pre is high, which is when its capacitor works
+let bias_yp = v(xdut.y)
 let vsg_bp1_v = $&supply - bias_bp1
 let vsg_bp2_v = $&supply - bias_bp2
 echo "vsg_bp1_v = $&vsg_bp1_v"
@@ -79,6 +96,11 @@ alter vgcf dc = $&bias_cf
 alter vgnl dc = $&bias_nl
 alter vgr1 dc = $&bias_bp1
 alter vbr1 dc = $&bias_bp1
+alter vgr_1 dc = $&bias_ret1
+alter vgr_2 dc = $&bias_ret2
+alter vgyp dc = $&bias_yp
+alter vgf3 dc = $&bias_bp3
+alter vbf3 dc = $&bias_bp3
 
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
@@ -92,6 +114,12 @@ let c_cc2_pf = abs(imag(i(vgc2))) / w * 1e12
 let c_cf_pf = abs(imag(i(vgcf))) / w * 1e12
 let c_cbnl_pf = abs(imag(i(vgnl))) / w * 1e12
 let r_rg1_kohm = 1 / abs(real(i(vgr1))) / 1e3
+let c_cr1_pf = abs(imag(i(vgr_1))) / w * 1e12
+let c_cr2_pf = abs(imag(i(vgr_2))) / w * 1e12
+let c_cyp_pf = abs(imag(i(vgyp))) / w * 1e12
+let r_filter3_kohm = 1 / abs(real(i(vgf3))) / 1e3
+let c_bp1_pre_pf = c_cbp1_pf + c_mp1_gate_pf + c_cc1_pf
+let corner_bp3_mhz = 1 / (2 * pi * r_filter3_kohm * c_cbp3_pf) * 1e3
 * rg2 has rg1's shape
 let corner_g1_mhz = 1 / (2 * pi * r_rg1_kohm * (c_cc1_pf + c_mp1_gate_pf)) * 1e3
 let corner_g2_mhz = 1 / (2 * pi * r_rg1_kohm * (c_cc2_pf + c_mp2_gate_pf)) * 1e3
@@ -107,5 +135,11 @@ echo "c_cbnl_pf = $&c_cbnl_pf"
 echo "r_rg1_kohm = $&r_rg1_kohm"
 echo "corner_g1_mhz = $&corner_g1_mhz"
 echo "corner_g2_mhz = $&corner_g2_mhz"
+echo "c_cr1_pf = $&c_cr1_pf"
+echo "c_cr2_pf = $&c_cr2_pf"
+echo "c_cyp_pf = $&c_cyp_pf"
+echo "c_bp1_pre_pf = $&c_bp1_pre_pf"
+echo "r_filter3_kohm = $&r_filter3_kohm"
+echo "corner_bp3_mhz = $&corner_bp3_mhz"
 .endc
 .end

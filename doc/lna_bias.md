@@ -21,7 +21,7 @@ lna_bias turns the reference current, en and low_gain into every bias line and c
 
 ## Design
 
-The iref diode, a finger of 8 um by 0.6 um, feeds three NMOS mirrors of two such fingers, each drawing two unit currents from a diode-connected PMOS master of two fingers whose shape is that of the core devices on its line (16 um fingers for MP1, 4 um for MP2, MP3 and the replicas). The long mirror fingers keep the stage currents' spread under mismatch small: in a scratch run of 16 seeds at tt, in which only these fingers differed, the sigma of S21 at 500 MHz fell from 0.63 dB with unit fingers to 0.25 dB. vbp3 reaches the core through a 21 kohm filter, which with the core's 8 pF puts the line corner near 1 MHz, so the noise of the reference and the master stays off MP3; a transmission gate shorts it while pre is high. MP2's gate is fed through rg2 in the core, so vbp2 needs no filter. One-finger copies from the master of vbp3 feed the level-shift master (a unit NMOS over four load units) and the buffer's sink master. One-finger copies from the master of vbp2 feed the return replicas, one-unit diodes in the shape of the device each return faces, with 88 fingers of NMOS capacitor on vret1 and on vret2, 53 pF each at their bias at tt.
+The iref diode, a finger of 8 um by 0.6 um, feeds three NMOS mirrors of two such fingers, each drawing two unit currents from a diode-connected PMOS master of two fingers whose shape is that of the core devices on its line (16 um fingers for MP1, 4 um for MP2, MP3 and the replicas). The long mirror fingers keep the stage currents' spread under mismatch small: in a scratch run of 16 seeds at tt, in which only these fingers differed, the sigma of S21 at 500 MHz fell from 0.63 dB with unit fingers to 0.25 dB. vbp3 reaches the core through a filter of 21.9 kohm, which with the core's 5.6 pF bypass puts the line corner at 1.3 MHz at tt (23.4 kohm, 5.8 pF and 1.2 MHz at ss), so the noise of the reference and the master stays off MP3; a transmission gate shorts it while pre is high. MP2's gate is fed through rg2 in the core, so vbp2 needs no filter. One-finger copies from the master of vbp3 feed the level-shift master (a unit NMOS over four load units) and the buffer's sink master. One-finger copies from the master of vbp2 feed the return replicas, one-unit diodes in the shape of the device each return faces, with 88 fingers of NMOS capacitor on vret1 and on vret2, 53 pF each at their bias at tt, ss and ff. During pre the twelve extra master units on vbp1 slew 9.3 pF at tt and 10.2 pF at ss, the sum of the line bypass, MP1's gate and cc1, and vyp's NMOS capacitor gives 7.4 pF at y's level. These values are from `signoff sim benches/review/review.toml caps` at each corner.
 
 The enable buffer is three inverters; pd is the last. While pd is high, PMOS switches hold every PMOS line and master at vdd and NMOS switches hold iref, vbnl, vbnb and the returns at vss.
 

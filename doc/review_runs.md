@@ -12,7 +12,7 @@ The same bench at ss and ff (`--corner ss`, `--corner ff`) gives stage 1 3.27 an
 
 ## Capacitors at their bias (caps)
 
-`signoff sim benches/review/review.toml caps --corner tt` and `--corner ss` simulate a copy of each of the core's capacitors alone at 1 MHz, with the DC voltages of the amplifier's operating point on its terminals. The PMOS line bypasses give 3.89 pF on vbp1 and 5.56 pF on vbp2 and vbp3 at tt, at a VSG of 0.96 and 1.12 V, and 4.25 and 5.77 pF at ss, at 1.09 and 1.21 V. cc1 is 4.03 and 4.52 pF, cc2 1.02 and 1.14 pF, the feedback capacitor 0.295 and 0.334 pF and vbnl's bypass 2.02 and 2.26 pF at tt and ss. MP1's gate with its drain held is 1.39 pF and MP2's 0.090 pF at both. rg1 is 11.4 kohm at tt and 12.2 kohm at ss, so g1's high-pass corner is at 2.57 and 2.20 MHz and g2's at 12.6 and 10.5 MHz. The caps bench is not yet among the benches that `make review` runs.
+`signoff sim benches/review/review.toml caps --corner tt`, `--corner ss` and `--corner ff` simulate a copy of each of the core's capacitors alone at 1 MHz, with the DC voltages of the amplifier's operating point on its terminals. The PMOS line bypasses give 3.89 pF on vbp1 and 5.56 pF on vbp2 and vbp3 at tt, at a VSG of 0.96 and 1.12 V, and 4.25 and 5.77 pF at ss, at 1.09 and 1.21 V. cc1 is 4.03 and 4.52 pF, cc2 1.02 and 1.14 pF, the feedback capacitor 0.295 and 0.334 pF and vbnl's bypass 2.02 and 2.26 pF at tt and ss. MP1's gate with its drain held is 1.39 pF and MP2's 0.090 pF at both. rg1 is 11.4 kohm at tt and 12.2 kohm at ss, so g1's high-pass corner is at 2.57 and 2.20 MHz and g2's at 12.6 and 10.5 MHz. The same bench reads the bias block's capacitors. The NMOS capacitors on vret1 and vret2 give 52.7 and 53.8 pF at tt, 53.3 and 53.9 pF at ss and 52.4 and 53.9 pF at ff. vyp's, set to y's level because it works only while pre holds vyp there, gives 7.4 pF at each corner. vbp1 carries 9.31, 10.17 and 8.62 pF during pre at tt, ss and ff, and vbp3's filter of 21.9, 23.4 and 19.9 kohm puts the line's corner with its bypass at 1.31, 1.18 and 1.45 MHz. `make review` runs the caps bench.
 
 ## Stage gains and the loop (loop)
 
