@@ -8,7 +8,7 @@ rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circ
 the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
 in the README. Rows L1 to L8 were met while the core was drawn; their figures are from runs on
 intermediate drawings, except where a row of the sign-off run is named. Rows U1 to U9 are from the review of the drawn amplifier and V1 to V4 from the review of the third
-plan; rows W1 to W5 were met while the low range was rebuilt and the core drawn again.
+plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +338,8 @@ plan; rows W1 to W5 were met while the low range was rebuilt and the core drawn 
      - serious
      - The PMOS switch and the drivers' PMOS are 0.18 um long, where the leakage is some 0.15 nA per um. Power-down current is 1.06 uA at ff on the schematic.
      - supply bench (row idd_off)
+   * - W6
+     - make crossings on this revision gives a largest low-range step of 14.05 dB at ss, 1.62 V, -40 C with low passives, and 15.41 dB with the same process and passives at 85 C, against 14 dB. The low range's S21 at 500 MHz runs from -1.0 to 6.0 dB over the crossings.
+     - moderate
+     - Not mended in this revision. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (U3). At the sign-off corners the step is met.
+     - doc/crossings.md; pending

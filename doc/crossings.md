@@ -1,6 +1,6 @@
 # Crossings
 
-Before the corners count as closed, the benches run once outside CI at the crossings of the specification's ranges: slow and cold with low passives, fast and hot at 1.62 V, fast and hot with high passives, and slow and cold at 1.98 V. benches/crossings/crossings.toml adds these four corners to the sign-off configuration. The table below was written by ibawave.results from one run of `signoff sim benches/crossings/crossings.toml sparam noise wake rewake startup supply range compression upset --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply --samples 0`, with lna_core extracted from its drawn layout and the other blocks as schematic transistors; `make crossings` repeats that run and rewrites the table. That run was made on the previous revision, before the low range was rebuilt at the rails, and has not been repeated on this one. The rows of the active current are set at tt alone and are printed here for reference.
+Before the corners count as closed, the benches run once outside CI at the crossings of the specification's ranges: slow and cold with low passives, fast and hot at 1.62 V, fast and hot with high passives, and slow and cold at 1.98 V. benches/crossings/crossings.toml adds these four corners to the sign-off configuration. The table below was written by ibawave.results from one run of `signoff sim benches/crossings/crossings.toml sparam noise wake rewake startup supply range compression upset --corner ss_cold_low_passives,ff_hot_low_supply,ff_hot_high_passives,ss_cold_high_supply --samples 0`, with lna_core extracted from its drawn layout and the other blocks as schematic transistors; `make crossings` repeats that run and rewrites the table. The run was made on the present revision, with the low range switched at the rails. The rows of the active current are set at tt alone and are printed here for reference. The range rows that the configuration also runs over 1.62 and 1.98 V and -40 and 85 C were run at each crossing too, so the passives and the process stand at each crossing's extreme while the supply and the temperature take all four combinations.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -12,29 +12,40 @@ Before the corners count as closed, the benches run once outside CI at the cross
 <!-- crossings -->
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_hot_high_passives | ss_cold_high_supply |
 |---|---|---|---|---|
-| S21, 100 to 900 MHz, high range | 14.9 dB | 14 dB | 16 dB | 16.5 dB |
-| S11, 100 to 900 MHz, high range | -12.8 dB | -10.7 dB | -15 dB | -9.82 dB |
-| Rollett K, 10 MHz to 10 GHz | 5.5 | 6.07 | 4.6 | 4.26 |
-| abs(Delta), 10 MHz to 10 GHz | 0.296 | 0.262 | 0.264 | 0.305 |
-| Noise figure, 200 to 900 MHz | 4.02 dB | 5.27 dB | 4.33 dB | 3.39 dB |
-| Gain of a -30 dBm tone at 500 MHz, transient | 15.7 dB | 15.1 dB | 17.7 dB | 17.9 dB |
-| Wake-up to within 0.5 dB | 137 ns | 78.9 ns | 151 ns | 163 ns |
-| Wake-up after a 90 ns sleep | 114 ns | 94.8 ns | 143 ns | 150 ns |
-| Tone gain after a 0.6 V step at the input | 15.7 dB | 15.1 dB | 17.7 dB | 17.9 dB |
-| Input P1dB at 500 MHz, high range | -22.4 dBm | -20.9 dBm | -21.2 dBm | -23.7 dBm |
-| Input P1dB at 500 MHz, low range | -22.3 dBm | -13.5 dBm | -13.5 dBm | -16.1 dBm |
-| Active supply current, high range | 11.3 mA | 14.5 mA | 12.3 mA | 8.96 mA |
-| Active supply current, low range | 11.3 mA | 14.5 mA | 12.3 mA | 8.96 mA |
-| Power-down supply current, ff and 85 C | 0.165 uA | 0.56 uA | 1.08 uA | 0.337 uA |
+| S21, 100 to 900 MHz, high range | 14.5 dB | 13.6 dB | 15.7 dB | 16.1 dB |
+| S11, 100 to 900 MHz, high range | -14 dB | -11.1 dB | -16.9 dB | -10.6 dB |
+| Rollett K, 10 MHz to 10 GHz | 3.55 | 3.63 | 2.22 | 2.23 |
+| abs(Delta), 10 MHz to 10 GHz | 0.311 | 0.276 | 0.276 | 0.318 |
+| Noise figure, 200 to 900 MHz | 4.22 dB | 5.29 dB | 4.23 dB | 3.43 dB |
+| Gain of a -30 dBm tone at 500 MHz, transient | 15.2 dB | 14.6 dB | 17.3 dB | 17.5 dB |
+| Wake-up to within 0.5 dB | 135 ns | 77.1 ns | 154 ns | 165 ns |
+| Wake-up after a 90 ns sleep | 118 ns | 95.9 ns | 146 ns | 151 ns |
+| Tone gain after a 0.6 V step at the input | 15.2 dB | 14.6 dB | 17.3 dB | 17.5 dB |
+| Input P1dB at 500 MHz, high range | -22.1 dBm | -20.5 dBm | -20.9 dBm | -23.4 dBm |
+| Input P1dB at 500 MHz, low range | -11.4 dBm | -9.12 dBm | -10 dBm | -12.9 dBm |
+| S21 step between the ranges at 500 MHz | 13.9 dB | 13.8 dB | 11.8 dB | 12 dB |
+| Smallest range step, 100 to 900 MHz | 12.9 dB | 13.2 dB | 11.2 dB | 11.1 dB |
+| Largest range step, 100 to 900 MHz | 14 dB | 13.8 dB | 12.2 dB | 12.7 dB |
+| S11, 100 to 900 MHz, low range | -15.5 dB | -15.1 dB | -16.5 dB | -15.4 dB |
+| Rollett K, low range | 18.6 | 19.7 | 15.8 | 14.4 |
+| abs(Delta), low range | 0.288 | 0.258 | 0.258 | 0.295 |
+| Tone settled after a low_gain edge | 30 ns | 33.4 ns | 16.1 ns | 43.4 ns |
+| Active supply current, high range | 10.7 mA | 13.9 mA | 11.9 mA | 8.63 mA |
+| Active supply current, low range | 8.25 mA | 10.3 mA | 8.44 mA | 6.51 mA |
+| Power-down supply current, ff and 85 C | 0.148 uA | 0.577 uA | 1.08 uA | 0.311 uA |
 | Reference start from zero current | 81.5 ns | 72.2 ns | 131 ns | 147 ns |
 <!-- end crossings -->
 
 ## Misses
 
-- The noise figure is 5.27 dB at 900 MHz at ff, 1.62 V and 85 C, over the 5 dB of the specification's row; it was 5.10 dB on the schematic before the core was drawn. At 1.62 V and 85 C the core's PMOS sources run nearer triode and S21 at 500 MHz falls to 15.2 dB, so the later stages' noise refers to the input through less gain. It is listed in signoff/pending.
-- The low range does not switch in at ss, 1.62 V and -40 C with low passives, for the reason given in doc/attempts/range.md. At ss with 1.98 V it switches and meets its rows.
-- S11 is -9.82 dB at ss, 1.98 V and -40 C, where the loop gain is highest; it meets the -9 dB row with little margin.
+- The noise figure is 5.29 dB at 900 MHz at ff, 1.62 V and 85 C with low passives, over the 5 dB of the specification's row. At 1.62 V and 85 C the core's PMOS sources run nearer triode and S21 falls to 13.6 dB at worst in the band, so the later stages' noise refers to the input through less gain. It is listed in signoff/pending.
+- The low range's step is 14.05 dB at its largest across the band at ss, 1.62 V and -40 C with low passives, over the 14 dB row; the table rounds it to 14 dB. With the same process and passives at 85 C and 1.62 V the step is 15.27 dB at 500 MHz and 15.41 dB at its largest. The smallest step at any crossing is 10.50 dB, at ff with high passives, -40 C and 1.98 V. The step spans 4.9 dB over the crossings, more than the 4 dB window of the two rows. Most of it is the low range's own S21 at 500 MHz, which runs from -1.0 dB at ss, low passives, 85 C and 1.62 V to 6.0 dB at ff, high passives, -40 C and 1.98 V, while the high range's loop holds its S21 within a few dB. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (design review U3). It is listed in signoff/pending.
+- The low range's S11 is -11.1 dB at worst, at ss with high passives, 85 C and 1.62 V, and a -30 dBm tone settles within 157 ns of a low_gain edge at worst, at ss with low passives, 85 C and 1.62 V. Both meet their rows.
+- S11 of the high range is -10.6 dB at ss, 1.98 V and -40 C, where the loop gain is highest; it meets the -9 dB row with 1.6 dB to spare.
+- ngspice reached some operating points only through its transient fallback: at ss, 1.62 V and -40 C with low passives in the sparam, supply, upset and compression benches, and in the range bench at ff with low passives at -40 C and at ss with low passives at -40 C and 1.98 V. Their figures agree with those of the neighbouring crossings (design review U4).
 
 ## Mended on the way
 
-The first run of the crossings, before the feedback capacitor across RF, found Rollett K of 0.71 at 1.9 GHz at ss, 1.98 V and -40 C. At 1.98 V the core's PMOS sources, at L = 0.18 um, carry about 20 % more current than at 1.62 V through channel-length modulation, and the loop gain rose with them. A capacitor of about 0.13 pF across RF adds phase lead in the loop and replaced the input damping network (doc/design_notes.md). It was raised to 0.29 pF when the core was drawn, and K is now above 4 at every corner and crossing.
+The first run of the crossings, before the feedback capacitor across RF, found Rollett K of 0.71 at 1.9 GHz at ss, 1.98 V and -40 C. At 1.98 V the core's PMOS sources, at L = 0.18 um, carry about 20 % more current than at 1.62 V through channel-length modulation, and the loop gain rose with them. A capacitor of about 0.13 pF across RF adds phase lead in the loop and replaced the input damping network (doc/design_notes.md). It was raised to 0.30 pF when the core was drawn. K is now at least 2.2 at every crossing, lowest at ff with high passives.
+
+The previous revision's low range did not switch in at ss, 1.62 V and -40 C with low passives, because its transmission gates sat at mid-rail. With every switch at a rail it switches at every crossing.
