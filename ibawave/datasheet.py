@@ -23,6 +23,7 @@ BAND = sparam.BAND
 CORNER_COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 STATISTIC = re.compile(r"^(\w+), (.+) of (\d+) samples$")
+AT = re.compile(r"^(\w+)(?: \w+=\S+)+$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted by ")
 
 PINS = [
@@ -57,9 +58,15 @@ def load_config(path):
 
 
 def classify(where, corners):
-    """("corner", corner), ("sample", corner) or ("statistic", corner) for a values.csv place."""
+    """("corner", corner), ("sample", corner) or ("statistic", corner) for a values.csv place.
+
+    A corner run at a set supply or temperature, such as "tt temp=85 vdd=1.62", counts as a place of its corner.
+    """
     if where in corners:
         return "corner", where
+    match = AT.match(where)
+    if match and match.group(1) in corners:
+        return "corner", match.group(1)
     for kind, pattern in (("sample", SAMPLE), ("statistic", STATISTIC)):
         match = pattern.match(where)
         if match and match.group(1) in corners:

@@ -141,6 +141,23 @@ def test_wrong_columns_fail(tmp_path):
         datasheet.read_values(path, CORNERS)
 
 
+def test_supply_and_temperature_places_pick_the_worst_in_both_orders(tmp_path):
+    forward = table(tmp_path, "range_s11_supply,tt temp=-40 vdd=1.62,-18.0,dB,schematic\n"
+                              "range_s11_supply,ss temp=85 vdd=1.62,-11.1,dB,schematic\n"
+                              "range_s11_supply,ff temp=85 vdd=1.98,-15.0,dB,schematic\n")
+    assert "| -11.1 dB | ss temp=85 vdd=1.62 |" in line_of(forward, "range_s11_supply")
+
+    backward = table(tmp_path, "range_s11_supply,ff temp=85 vdd=1.98,-11.1,dB,schematic\n"
+                               "range_s11_supply,ss temp=85 vdd=1.62,-15.0,dB,schematic\n"
+                               "range_s11_supply,tt temp=-40 vdd=1.62,-18.0,dB,schematic\n")
+    assert "| -11.1 dB | ff temp=85 vdd=1.98 |" in line_of(backward, "range_s11_supply")
+
+
+def test_supply_place_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.read_values(write(tmp_path, "range_s11_supply,hot temp=85 vdd=1.62,-11.1,dB,schematic\n"), CORNERS)
+
+
 def test_unknown_place_fails(tmp_path):
     with pytest.raises(ValueError):
         datasheet.read_values(write(tmp_path, "s21_band,hot,15.4,dB,schematic\n"), CORNERS)
