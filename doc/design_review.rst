@@ -271,7 +271,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - U5
      - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
      - moderate
-     - With the rebuilt low range the overshoot is gone and wake at ss is 149 ns on the schematic. Three further changes to the boosts and the timer gave nothing and were reverted.
+     - With the rebuilt low range the overshoot is gone and wake at ss is 149 ns on the schematic. Three further changes to the boosts and the timer gave nothing and were reverted. On the extracted core the sign-off run gives 221 ns at ss, so the 200 ns aim is not reached on the drawn amplifier; the row's 250 ns is met.
      - wake and rewake at every corner in both ranges (rows wake, rewake, wake_low, rewake_low); doc/attempts/wake.md, attempts 17 to 20
    * - U6
      - Capacitor values in the comments were not the values at the devices' bias.

@@ -20,28 +20,30 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 
 | Figure | tt | Worst corner |
 |---|---|---|
-| S21, 100 to 900 MHz, high range | 15.4 dB | 14.5 dB (ss) |
-| S11, 100 to 900 MHz, high range | -13.3 dB | -10.2 dB (ss) |
-| Rollett K, 10 MHz to 10 GHz | 5.17 | 5 (ss) |
-| abs(Delta), 10 MHz to 10 GHz | 0.282 | 0.333 (ss) |
-| Noise figure, 200 to 900 MHz | 4.34 dB | 4.54 dB (ff) |
-| Gain of a -30 dBm tone at 500 MHz, transient | 16.7 dB | 16.2 dB (ss) |
-| Wake-up to within 0.5 dB | 134 ns | 223 ns (ss) |
-| Wake-up after a 90 ns sleep | 120 ns | 185 ns (ss) |
-| Tone gain after a 0.6 V step at the input | 16.7 dB | 16.2 dB (ss) |
-| Input P1dB at 500 MHz, high range | -21.9 dBm | -24.5 dBm (ss) |
-| Input P1dB at 500 MHz, low range | -14.9 dBm | -24.8 dBm (ss) |
-| S21 step between the ranges at 500 MHz | not measured | |
-| S11, 100 to 900 MHz, low range | not measured | |
-| Rollett K, low range | not measured | |
-| abs(Delta), low range | not measured | |
-| Tone settled after a low_gain edge | not measured | |
-| Active supply current, high range | 11.6 mA | 11.6 mA (tt) |
-| Active supply current, low range | 11.6 mA | 11.6 mA (tt) |
+| S21, 100 to 900 MHz, high range | 15.1 dB | 14.2 dB (ss) |
+| S11, 100 to 900 MHz, high range | -15.2 dB | -12.3 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | 2.97 | 2.73 (ss) |
+| abs(Delta), 10 MHz to 10 GHz | 0.296 | 0.344 (ss) |
+| Noise figure, 200 to 900 MHz | 4.3 dB | 4.69 dB (ff) |
+| Gain of a -30 dBm tone at 500 MHz, transient | 16.3 dB | 15.8 dB (ss) |
+| Wake-up to within 0.5 dB | 135 ns | 221 ns (ss) |
+| Wake-up after a 90 ns sleep | 120 ns | 186 ns (ss) |
+| Tone gain after a 0.6 V step at the input | 16.3 dB | 15.8 dB (ss) |
+| Input P1dB at 500 MHz, high range | -21.6 dBm | -24.2 dBm (ss) |
+| Input P1dB at 500 MHz, low range | -10.1 dBm | -13.4 dBm (ss) |
+| S21 step between the ranges at 500 MHz | 12.9 dB | 12.8 dB (ff) |
+| Smallest range step, 100 to 900 MHz | 12.2 dB | 12.1 dB (ff) |
+| Largest range step, 100 to 900 MHz | 13.2 dB | 13.4 dB (ss) |
+| S11, 100 to 900 MHz, low range | -15 dB | -12 dB (ss) |
+| Rollett K, low range | 16.6 | 14.2 (ss) |
+| abs(Delta), low range | 0.276 | 0.321 (ss) |
+| Tone settled after a low_gain edge | 24.7 ns | 62.5 ns (ss) |
+| Active supply current, high range | 11.1 mA | 11.1 mA (tt) |
+| Active supply current, low range | 8.3 mA | 8.3 mA (tt) |
 | Power-down supply current, ff and 85 C | | 1.07 uA (ff) |
-| Reference start from zero current | 99.5 ns | 141 ns (ss) |
-| Model S21 at 500 MHz against the transistors, size of the error | 0.17 dB | 0.172 dB (ff) |
-| IIP3 from the model, tones at 500 and 510 MHz | -10.9 dBm | -14.3 dBm (ss) |
+| Reference start from zero current | 99.4 ns | 141 ns (ss) |
+| Model S21 at 500 MHz against the transistors, size of the error | 0.153 dB | 0.156 dB (ff) |
+| IIP3 from the model, tones at 500 and 510 MHz | -10.6 dBm | -13.9 dBm (ss) |
 <!-- end results -->
 
 The first table holds the range rows at their worst corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
@@ -56,9 +58,9 @@ The first table holds the range rows at their worst corner. The low range at tt 
 | Tone settled after a low_gain edge | 12.4 ns | 11.5 ns |
 <!-- end low_range -->
 
-The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. The 4 dB noise figure stretch at tt is missed. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md), and the IIP3 stretch of -8 dBm is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the low range at ss, where the transmission gates at mid-rail do not conduct (doc/attempts/range.md), the low range's P1dB at ss for the same reason, the two stretch rows, and the noise figure at one crossing. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.30 dB against 4 dB, and IIP3 is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the two stretch rows, the noise figure and the low range's largest step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the core's own gain row at ff. Some operating points are reached only through ngspice's transient fallback, which the sign-off report notes (design review U4).
 
-From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 15815 um2, the gain from in to y at 500 MHz on its extracted netlist is 19.2 dB at tt, 19.5 dB at ss and 18.3 dB at ff against the 18 dB of row core_gain, and the layout fault is caught by lvs.
+From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 21820 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 18.7 dB at tt, 19.0 dB at ss and 17.7 dB at ff against the 18 dB of row core_gain, so that run ends in SIGNOFF OPEN with the row at ff on the pending list.
 
 ## Pins
 
@@ -96,14 +98,14 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make gds` | draws the core into build/gds/lna_core.gds with layout/lna_core.py |
 | `make check` | runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in signoff/ |
 | `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
-| `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, noise contributions, wake from a forced high state |
+| `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, capacitors at their bias, noise contributions, wake from a forced high state |
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff, and the switching points of en and low_gain in lna_bias |
 | `make datasheet` | writes doc/datasheet.md, its plots in doc/plots/ and the first results table above from the last `make check` run (RUN and RUN_COMMAND name another) |
 | `make results` | does what `make datasheet` does, then writes the low range's table above after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 | `make twotone` | runs the two-tone bench at tt and ss and writes doc/twotone.md and its plot, doc/plots/twotone.png |
 
-`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole check took about 14 minutes on this 8-core machine in a fresh clone, of which `signoff run signoff/ibawave.toml` took about 13, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
+`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole of .ci/run took 59 minutes on this 8-core machine in a fresh clone. `make` took about 11 of them, `signoff run signoff/ibawave.toml` nearly all the rest, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
 
 In a fresh clone `make venv` must come first, because the benches' posts run in .venv. Single benches then run while designing with `signoff sim signoff/ibawave.toml BENCH --corner tt`.
 
