@@ -51,11 +51,13 @@ The first table holds the range rows at their worst corner. The low range at tt 
 <!-- low_range -->
 | Figure | tt | ff |
 |---|---|---|
-| S21 step between the ranges at 500 MHz | 10.8 dB | 13.3 dB |
-| S11, 100 to 900 MHz, low range | -12.6 dB | -10.6 dB |
-| Rollett K, low range | 17 | 19.8 |
-| abs(Delta), low range | 0.275 | 0.287 |
-| Tone settled after a low_gain edge | 12.4 ns | 11.5 ns |
+| S21 step between the ranges at 500 MHz | 12.9 dB | 12.8 dB |
+| Smallest range step, 100 to 900 MHz | 12.2 dB | 12.1 dB |
+| Largest range step, 100 to 900 MHz | 13.2 dB | 13.1 dB |
+| S11, 100 to 900 MHz, low range | -15 dB | -18.3 dB |
+| Rollett K, low range | 16.6 | 19.7 |
+| abs(Delta), low range | 0.276 | 0.286 |
+| Tone settled after a low_gain edge | 24.7 ns | 24.3 ns |
 <!-- end low_range -->
 
 The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.30 dB against 4 dB, and IIP3 is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the two stretch rows, the noise figure and the low range's largest step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the core's own gain row at ff. Some operating points are reached only through ngspice's transient fallback, which the sign-off report notes (design review U4).
