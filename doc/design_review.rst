@@ -266,7 +266,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - U4
      - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback.
      - moderate
-     - The awake nodeset brought to the present circuit and given to the sparam and upset benches. The range bench selects its range with a DC source of its own, so a fallback still stands in the range asked for. The low range's operating point at -40 C still falls back in some runs of the range bench. Four scratch changes were run on the schematic with the range bench or its low-range operating point alone at tt, ss and ff, -40 C, 1.62 and 1.98 V: pulls on the open sources of stage 1 (s1n, s1p) and of the stage-3 extension; the nodeset left out or a 1 Tohm shunt on every node; a Newton limit of 1000 steps; the KLU solver. Each removed the fallback at some crossings and brought it at others, so none was kept. The range figures at those crossings agree with their neighbours. The fallback at the cold crossings is not closed.
+     - The awake nodeset brought to the present circuit and given to the sparam and upset benches. The range bench selects its range with a DC source of its own, so a fallback still stands in the range asked for. The low range's operating point at -40 C still falls back in some runs of the range bench. Four scratch changes were run on the schematic with the range bench or its low-range operating point alone at tt, ss and ff, -40 C, 1.62 and 1.98 V: pulls on the open sources of stage 1 (s1n, s1p) and of the stage-3 extension; the nodeset left out or a 1 Tohm shunt on every node; a Newton limit of 1000 steps; the KLU solver. Each removed the fallback at some crossings and brought it at others, so none was kept. The fallback at the cold crossings is not closed, and the figures from those runs were not checked by another route.
      - run logs of the sign-off run
    * - U5
      - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
@@ -336,7 +336,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - W5
      - Power-down current was 45.5 uA at ff and 85 C against 5 uA. In sleep the termination's 1 mm PMOS switch is off with its drain pulled to vss, and the last PMOS of the lg driver is off across the supply. At L = 0.15 um an off PMOS leaks some 40 nA per um at ff and 85 C, and these gave 40.4 and 3.5 uA.
      - serious
-     - The PMOS switch and the drivers' PMOS are 0.18 um long, where the leakage is some 0.15 nA per um. Power-down current is 1.06 uA at ff on the schematic.
+     - The PMOS switch and the drivers' PMOS are 0.18 um long, where the leakage is some 0.15 nA per um. Power-down current is 1.06 uA at ff on the schematic and 1.07 uA in the sign-off run named in the README.
      - supply bench (row idd_off)
    * - W6
      - make crossings on this revision gives a largest low-range step of 14.05 dB at ss, 1.62 V, -40 C with low passives, and 15.41 dB with the same process and passives at 85 C, against 14 dB. The low range's S21 at 500 MHz runs from -1.0 to 6.0 dB over the crossings.

@@ -42,7 +42,7 @@ Before the corners count as closed, the benches run once outside CI at the cross
 - The low range's step is 14.05 dB at its largest across the band at ss, 1.62 V and -40 C with low passives, over the 14 dB row; the table rounds it to 14 dB. With the same process and passives at 85 C and 1.62 V the step is 15.27 dB at 500 MHz and 15.41 dB at its largest. The smallest step at any crossing is 10.50 dB, at ff with high passives, -40 C and 1.98 V. The step spans 4.9 dB over the crossings, more than the 4 dB window of the two rows. Most of it is the low range's own S21 at 500 MHz, which runs from -1.0 dB at ss, low passives, 85 C and 1.62 V to 6.0 dB at ff, high passives, -40 C and 1.98 V, while the high range's loop holds its S21 within a few dB. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (design review U3). It is listed in signoff/pending.
 - The low range's S11 is -11.1 dB at worst, at ss with high passives, 85 C and 1.62 V, and a -30 dBm tone settles within 157 ns of a low_gain edge at worst, at ss with low passives, 85 C and 1.62 V. Both meet their rows.
 - S11 of the high range is -10.6 dB at ss, 1.98 V and -40 C, where the loop gain is highest; it meets the -9 dB row with 1.6 dB to spare.
-- ngspice reached some operating points only through its transient fallback: at ss, 1.62 V and -40 C with low passives in the sparam, supply, upset and compression benches, and in the range bench at ff with low passives at -40 C and at ss with low passives at -40 C and 1.98 V. Their figures agree with those of the neighbouring crossings (design review U4).
+- ngspice reached some operating points only through its transient fallback: at ss, 1.62 V and -40 C with low passives in the sparam, supply, upset and compression benches, and in the range bench at ff with low passives at -40 C and at ss with low passives at -40 C and 1.98 V. Those points were not run again by another route, so their figures carry that note (design review U4).
 
 ## Mended on the way
 
