@@ -25,6 +25,12 @@ cin p1 in 100p
 cout out load 1n
 rload load 0 50
 
+* the range's logic and the sources that its switches leave open, at their high-range levels.
+* without them the solver fell back to a transient at ss, as in the amplifier's benches
+.nodeset v(lg)=0 v(lgb)={vdd} v(xbias.lgx)={vdd} v(xbias.lga)=0 v(xbias.lgc)={vdd} v(xbias.lgd)=0
++ v(xdut.s1n)=0 v(xdut.s1p)={vdd} v(xdut.s3n)=0.55 v(xdut.s3p)={vdd - 0.65}
++ v(xrange.st)={vdd} v(xrange.stp)=0
+
 .control
 ac lin 1 500meg 500meg
 let gain = v(y) / v(in)

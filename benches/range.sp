@@ -4,10 +4,11 @@ ibawave gain range: s-parameters in both ranges, noise and switching of the low 
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-* vselect picks the range for .sp and .noise, and vlow toggles low_gain once in the transient.
-* they are two sources so that an operating point taken from ngspice's transient fallback, which
-* reads vlow's first value, still stands in the range selected
-vselect select 0 dc 0
+* vselect picks the range for .sp and .noise through the parameter low, and vlow toggles low_gain
+* once in the transient. low is changed with alterparam and reset, so that the operating point of
+* each range starts from that range's nodeset
+.param low=0
+vselect select 0 dc {low * vdd}
 vlow range select dc 0 pwl(0 0 400n 0 401n {vdd} 900n {vdd} 901n 0)
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
@@ -23,8 +24,6 @@ rload p2 0 1e12
 * the awake operating point, as a start for the solver
 .include awake.nodeset
 
-.csparam supply = {vdd}
-
 .control
 * high range
 sp dec 50 10meg 10g
@@ -32,7 +31,8 @@ let Rbase = 50
 wrs2p range_high.s2p
 
 * low range
-alter vselect dc = $&supply
+alterparam low=1
+reset
 sp dec 50 10meg 10g
 let Rbase = 50
 wrs2p range_low.s2p
@@ -47,7 +47,10 @@ setplot previous
 wrdata range_noise.txt inoise_spectrum onoise_spectrum
 
 * 400 ns awake in the high range, then 500 ns after each edge
-alter vselect dc = 0
+alterparam low=0
+reset
+alter rload 50
+alter @vport2[z0] = 1e12
 save v(p2) v(low_gain)
 tran 50p 1400n 0 50p
 wrdata range.txt v(p2) v(low_gain)

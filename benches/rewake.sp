@@ -4,7 +4,8 @@ ibawave wake-up after a 90 ns sleep between bursts
 vdd vdd 0 {vdd}
 ven enable 0 pwl(0 {vdd} 100n {vdd} 101n 0 190n 0 191n {vdd})
 ren enable en 50
-vlow range 0 0
+.param low=0
+vlow range 0 {low * vdd}
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
 

@@ -4,7 +4,8 @@ ibawave s-parameters from 10 MHz to 10 GHz
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-vlow range 0 0
+.param low=0
+vlow range 0 {low * vdd}
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
 

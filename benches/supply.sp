@@ -13,6 +13,10 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 
+* the awake operating point in the high range, as a start for the solver
+.param low=0
+.include awake.nodeset
+
 .control
 tran 1n 101u 0 20n
 meas tran ion avg i(vdd) from=0.3u to=0.4u

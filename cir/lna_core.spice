@@ -38,7 +38,7 @@ xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41
 xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um, ac-coupled to n1 like mp1, so stage 2 is push-pull: it doubles the gm for the current and halves each device's share of the swing
 xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF at tt and 1.1 pF at ss, against 0.09 pF of mp2 gate
 xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kohm at tt, a corner near 13 MHz with cc2 and mp2's gate
-xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, ten units in parallel, 100 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off
+xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, nine units in parallel, 111 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off. nine and not ten, for 0.85 db more gain from in to y at ff
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2c n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2d n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -47,7 +47,6 @@ xr2f n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2g n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2h n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2i n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
-xr2j n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 3
 xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ fourteen 2 um fingers at l 0.5 um: the low gm per current lowers the noise at y, and 0.95 mA at tt carries the source current at -25 dBm

@@ -264,10 +264,10 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
      - Not done in this revision. The range step moves with it, 10.7 to 13.7 dB over the supply and temperature range on the schematic.
      - pending: the noise figure at the hot, low-supply crossing
    * - U4
-     - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback.
+     - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback, and after the low range was rebuilt the range and compression_low benches still did at -40 C.
      - moderate
-     - The awake nodeset brought to the present circuit and given to the sparam and upset benches. The range bench selects its range with a DC source of its own, so a fallback still stands in the range asked for. The low range's operating point at -40 C still falls back in some runs of the range bench. Four scratch changes were run on the schematic with the range bench or its low-range operating point alone at tt, ss and ff, -40 C, 1.62 and 1.98 V: pulls on the open sources of stage 1 (s1n, s1p) and of the stage-3 extension; the nodeset left out or a 1 Tohm shunt on every node; a Newton limit of 1000 steps; the KLU solver. Each removed the fallback at some crossings and brought it at others, so none was kept. The fallback at the cold crossings is not closed, and the figures from those runs were not checked by another route.
-     - run logs of the sign-off run
+     - The awake nodeset holds the wake logic at its awake levels, the reference's PMOS gate lines one VSG below vdd, and the range's logic and the sources that its switches leave open at the levels of the range asked for, through a parameter low of each bench. An open source is held only by leakage, which at -40 C is too weak for gmin stepping to find it. The range bench, the loop bench and the model's chain change range with alterparam and reset, so that each range's operating point starts from its own nodeset. Four earlier scratch changes (pulls on the open sources, the nodeset left out or a 1 Tohm shunt on every node, a Newton limit of 1000 steps, the KLU solver) each removed the fallback at some crossings and brought it at others. The supply bench takes the nodeset too, since it fell back at ss, 1.62 V and -40 C with low passives, and the core bench of the core's own configuration takes the range's part of it under its own node names, since it fell back at ss. With the nodeset no run fell back: the range and compression_low benches at tt, ss and ff with the supply and temperature points and the compression, upset and rewake benches at tt, ss and ff on the schematic, the sparam and noise benches at tt, ss and ff on the extracted core, and every bench of make crossings at the four crossings on the extracted core. The range and compression_low figures moved by less than 0.1 dB where they had fallen back.
+     - run logs of the sign-off run and of make crossings
    * - U5
      - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
      - moderate
@@ -324,10 +324,10 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
      - Kept at 2400 um.
      - doc/attempts/range.md, attempt 11
    * - W3
-     - The core drawn again loses 0.65 dB of in-to-y gain at ff against its schematic, and core_gain is 17.7 dB there against 18 dB. The schematic's own margin at ff is 0.3 dB, and the split stage 1 and its switches add device capacitance at n1.
+     - The core drawn again loses 0.65 dB of in-to-y gain at ff against its schematic, and core_gain is 17.7 dB there against 18 dB. The schematic's own margin at ff is 0.3 dB, and the split stage 1 and its switches add device capacitance at n1. Most of the loss at ff is the resistor corner: on the schematic core_gain at ff is 18.3 dB with low resistors and 19.8 dB with nominal ones, since a unit device's gm at the unit current density does not follow 1/RB.
      - serious
-     - Not mended in this revision; listed on signoff/pending. S21 of the whole amplifier at ff stays above its limit.
-     - signoff/lna_core.toml (row core_gain)
+     - R2 cut from ten units to nine (111 ohm), which raises stage 2's gain. core_gain on the drawn core is 19.6 dB at tt, 19.9 dB at ss and 18.5 dB at ff. On the schematic at ss the change costs 0.2 dB of P1dB (-24.15 dBm) and S11 moves from -15.0 to -13.3 dB; an R1 of eleven units instead gave 18.8 dB at ff and was not kept.
+     - signoff/lna_core.toml (row core_gain); doc/attempts/p1db.md, attempt 11
    * - W4
      - The layout's 7-finger extension devices ended on a dummy tied to y, and Magic gave all of y's diffusion to the dummy.
      - minor
@@ -339,7 +339,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
      - The PMOS switch and the drivers' PMOS are 0.18 um long, where the leakage is some 0.15 nA per um. Power-down current is 1.06 uA at ff on the schematic and 1.07 uA in the sign-off run named in the README.
      - supply bench (row idd_off)
    * - W6
-     - make crossings on this revision gives a largest low-range step of 14.05 dB at ss, 1.62 V, -40 C with low passives, and 15.41 dB with the same process and passives at 85 C, against 14 dB. The low range's S21 at 500 MHz runs from -1.0 to 6.0 dB over the crossings.
+     - make crossings on the core with R2 of ten units gave a largest low-range step of 14.05 dB at ss, 1.62 V, -40 C with low passives, and 15.41 dB with the same process and passives at 85 C, against 14 dB. With nine units the run gives 13.80 and 15.04 dB and a smallest step of 10.12 dB, and the low range's S21 at 500 MHz runs from -0.1 to 6.7 dB over the crossings.
      - moderate
-     - Not mended in this revision. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (U3). At the sign-off corners the step is met.
-     - doc/crossings.md; pending
+     - Not mended in this revision. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (U3). On the schematic R2 of nine units (attempt 12) left the span as it was, and four changes to the kept part and the extension on top of it narrowed the span by at most 0.5 dB, none holding both ends in the window. Attempt 12 was kept. At the sign-off corners and over their supply and temperature points the step is met.
+     - doc/crossings.md; doc/attempts/range.md, attempts 12 to 16; pending

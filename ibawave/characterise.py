@@ -107,7 +107,8 @@ def chain(env):
 vdd vdd 0 {{vdd}}
 ven enable 0 {{vdd}}
 ren enable en 50
-vlow range 0 0
+.param low=0
+vlow range 0 {{low * vdd}}
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
 vsrc emf 0 dc 0 ac 1
@@ -116,14 +117,14 @@ cin p1 rfin 100p
 cout rfout load 1n
 rload load 0 50
 .include {ROOT / 'benches' / 'awake.nodeset'}
-.csparam supply = {{vdd}}
 .control
 op
 {probes}
 ac lin 1 500meg 500meg
 let s21 = db(2 * v(load) / v(emf))
 echo "chain s21_db $&s21"
-alter vlow dc = $&supply
+alterparam low=1
+reset
 op
 {low_probes}
 .endc

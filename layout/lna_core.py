@@ -402,7 +402,10 @@ def draw():
     array_y = array_bus["n1"] - 200 - 500 - 3625
     low_bus = {net: array_y - 4425 - i * BUS_PITCH for i, net in enumerate(("y", "vret1", "vret2"))}
     half = interleave({"r1": 6, "r2": 5, "rf": 1, "rls": 1})
-    kinds = ["dummy"] + half + ["rls"] + half[::-1] + ["dummy"]
+    # r2 has nine units, so its unit nearest the centre on the right stands as a dummy
+    right_half = half[::-1]
+    right_half[right_half.index("r2")] = "dummy"
+    kinds = ["dummy"] + half + ["rls"] + right_half + ["dummy"]
     units = []
     for kind in kinds:
         units += [kind, kind] if kind == "rls" else [kind]

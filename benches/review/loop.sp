@@ -4,7 +4,8 @@ ibawave stage gains at 500 MHz, and the gain and phase from in to y and the inpu
 vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 50
-vlow range 0 0
+.param low=0
+vlow range 0 {low * vdd}
 rlow range low_gain 50
 xdut rfin rfout en low_gain vdd 0 ibawave
 
@@ -16,8 +17,6 @@ rload load 0 50
 
 * the awake operating point, as a start for the solver
 .include ../awake.nodeset
-
-.csparam supply = {vdd}
 
 .control
 * high range
@@ -41,8 +40,9 @@ echo "lag_in_y_900m_deg = $&lag_in_y_deg"
 echo "rezin_900m_ohm = $&rezin_ohm"
 echo "imzin_900m_ohm = $&imzin_ohm"
 
-* low range
-alter vlow dc = $&supply
+* low range, from its own nodeset
+alterparam low=1
+reset
 ac lin 1 500meg 500meg
 let stage1 = mag(v(xdut.n1) / v(rfin))
 let stage2 = mag(v(xdut.n2) / v(xdut.n1))

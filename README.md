@@ -60,9 +60,9 @@ The first table holds the range rows at their worst corner. The low range at tt 
 | Tone settled after a low_gain edge | 24.7 ns | 24.3 ns |
 <!-- end low_range -->
 
-The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.30 dB against 4 dB, and IIP3 is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the two stretch rows, the noise figure and the low range's largest step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the core's own gain row at ff. Some operating points are reached only through ngspice's transient fallback, which the sign-off report notes (design review U4).
+The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.30 dB against 4 dB, and IIP3 is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the two stretch rows, and the noise figure and the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md). Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4).
 
-From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 21820 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 18.7 dB at tt, 19.0 dB at ss and 17.7 dB at ff against the 18 dB of row core_gain, so that run ends in SIGNOFF OPEN with the row at ff on the pending list.
+From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 21820 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 19.6 dB at tt, 19.9 dB at ss and 18.5 dB at ff against the 18 dB of row core_gain, and that run ends in SIGNOFF PASS.
 
 ## Pins
 

@@ -12,37 +12,41 @@ Before the corners count as closed, the benches run once outside CI at the cross
 <!-- crossings -->
 | Figure | ss_cold_low_passives | ff_hot_low_supply | ff_hot_high_passives | ss_cold_high_supply |
 |---|---|---|---|---|
-| S21, 100 to 900 MHz, high range | 14.5 dB | 13.6 dB | 15.7 dB | 16.1 dB |
-| S11, 100 to 900 MHz, high range | -14 dB | -11.1 dB | -16.9 dB | -10.6 dB |
-| Rollett K, 10 MHz to 10 GHz | 3.55 | 3.63 | 2.22 | 2.23 |
+| S21, 100 to 900 MHz, high range | 15 dB | 14.3 dB | 16.2 dB | 16.6 dB |
+| S11, 100 to 900 MHz, high range | -12.9 dB | -12.5 dB | -14.7 dB | -9.51 dB |
+| Rollett K, 10 MHz to 10 GHz | 3.14 | 3.21 | 1.88 | 1.85 |
 | abs(Delta), 10 MHz to 10 GHz | 0.311 | 0.276 | 0.276 | 0.318 |
-| Noise figure, 200 to 900 MHz | 4.22 dB | 5.29 dB | 4.23 dB | 3.43 dB |
-| Gain of a -30 dBm tone at 500 MHz, transient | 15.2 dB | 14.6 dB | 17.3 dB | 17.5 dB |
-| Wake-up to within 0.5 dB | 135 ns | 77.1 ns | 154 ns | 165 ns |
-| Wake-up after a 90 ns sleep | 118 ns | 95.9 ns | 146 ns | 151 ns |
-| Tone gain after a 0.6 V step at the input | 15.2 dB | 14.6 dB | 17.3 dB | 17.5 dB |
-| Input P1dB at 500 MHz, high range | -22.1 dBm | -20.5 dBm | -20.9 dBm | -23.4 dBm |
-| Input P1dB at 500 MHz, low range | -11.4 dBm | -9.12 dBm | -10 dBm | -12.9 dBm |
-| S21 step between the ranges at 500 MHz | 13.9 dB | 13.8 dB | 11.8 dB | 12 dB |
-| Smallest range step, 100 to 900 MHz | 12.9 dB | 13.2 dB | 11.2 dB | 11.1 dB |
-| Largest range step, 100 to 900 MHz | 14 dB | 13.8 dB | 12.2 dB | 12.7 dB |
-| S11, 100 to 900 MHz, low range | -15.5 dB | -15.1 dB | -16.5 dB | -15.4 dB |
+| Noise figure, 200 to 900 MHz | 4.1 dB | 5.13 dB | 4.13 dB | 3.37 dB |
+| Gain of a -30 dBm tone at 500 MHz, transient | 15.7 dB | 15.2 dB | 17.8 dB | 17.9 dB |
+| Wake-up to within 0.5 dB | 131 ns | 75.9 ns | 153 ns | 162 ns |
+| Wake-up after a 90 ns sleep | 114 ns | 95 ns | 146 ns | 150 ns |
+| Tone gain after a 0.6 V step at the input | 15.7 dB | 15.2 dB | 17.8 dB | 17.9 dB |
+| Input P1dB at 500 MHz, high range | -22.3 dBm | -20.7 dBm | -21.1 dBm | -23.6 dBm |
+| Input P1dB at 500 MHz, low range | -11.5 dBm | -9.3 dBm | -10.2 dBm | -13.2 dBm |
+| S21 step between the ranges at 500 MHz | 13.4 dB | 13.5 dB | 11.4 dB | 11.6 dB |
+| Smallest range step, 100 to 900 MHz | 12.5 dB | 12.9 dB | 10.8 dB | 10.7 dB |
+| Largest range step, 100 to 900 MHz | 13.8 dB | 13.6 dB | 12 dB | 12.4 dB |
+| S11, 100 to 900 MHz, low range | -16.1 dB | -15.6 dB | -17.3 dB | -16.1 dB |
 | Rollett K, low range | 18.6 | 19.7 | 15.8 | 14.4 |
 | abs(Delta), low range | 0.288 | 0.258 | 0.258 | 0.295 |
-| Tone settled after a low_gain edge | 30 ns | 33.4 ns | 16.1 ns | 43.4 ns |
+| Tone settled after a low_gain edge | 29.2 ns | 33.1 ns | 14.4 ns | 37.4 ns |
 | Active supply current, high range | 10.7 mA | 13.9 mA | 11.9 mA | 8.63 mA |
 | Active supply current, low range | 8.25 mA | 10.3 mA | 8.44 mA | 6.51 mA |
-| Power-down supply current, ff and 85 C | 0.148 uA | 0.577 uA | 1.08 uA | 0.311 uA |
+| Power-down supply current, ff and 85 C | 0.144 uA | 0.577 uA | 1.08 uA | 0.311 uA |
 | Reference start from zero current | 81.5 ns | 72.2 ns | 131 ns | 147 ns |
 <!-- end crossings -->
 
 ## Misses
 
-- The noise figure is 5.29 dB at 900 MHz at ff, 1.62 V and 85 C with low passives, over the 5 dB of the specification's row. At 1.62 V and 85 C the core's PMOS sources run nearer triode and S21 falls to 13.6 dB at worst in the band, so the later stages' noise refers to the input through less gain. It is listed in signoff/pending.
-- The low range's step is 14.05 dB at its largest across the band at ss, 1.62 V and -40 C with low passives, over the 14 dB row; the table rounds it to 14 dB. With the same process and passives at 85 C and 1.62 V the step is 15.27 dB at 500 MHz and 15.41 dB at its largest. The smallest step at any crossing is 10.50 dB, at ff with high passives, -40 C and 1.98 V. The step spans 4.9 dB over the crossings, more than the 4 dB window of the two rows. Most of it is the low range's own S21 at 500 MHz, which runs from -1.0 dB at ss, low passives, 85 C and 1.62 V to 6.0 dB at ff, high passives, -40 C and 1.98 V, while the high range's loop holds its S21 within a few dB. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (design review U3). It is listed in signoff/pending.
-- The low range's S11 is -11.1 dB at worst, at ss with high passives, 85 C and 1.62 V, and a -30 dBm tone settles within 157 ns of a low_gain edge at worst, at ss with low passives, 85 C and 1.62 V. Both meet their rows.
-- S11 of the high range is -10.6 dB at ss, 1.98 V and -40 C, where the loop gain is highest; it meets the -9 dB row with 1.6 dB to spare.
-- ngspice reached some operating points only through its transient fallback: at ss, 1.62 V and -40 C with low passives in the sparam, supply, upset and compression benches, and in the range bench at ff with low passives at -40 C and at ss with low passives at -40 C and 1.98 V. Those points were not run again by another route, so their figures carry that note (design review U4).
+- The noise figure is 5.13 dB at 200 MHz at ff, 1.62 V and 85 C with low passives, over the 5 dB of the specification's row. At 1.62 V and 85 C the core's PMOS sources run nearer triode and S21 falls to 14.3 dB at worst in the band, so the later stages' noise refers to the input through less gain. It is listed in signoff/pending.
+- The low range's step is 14.95 dB at 500 MHz and 15.04 dB at its largest across the band at ss with low passives, 85 C and 1.62 V, over the 14 dB row. At the crossing's own -40 C it is 13.80 dB at its largest. The smallest step at any crossing is 10.12 dB, at ff with high passives, -40 C and 1.98 V. The step spans 4.9 dB over the crossings, more than the 4 dB window of the two rows. Most of it is the low range's own S21 at 500 MHz, which runs from -0.1 dB at ss, low passives, 85 C and 1.62 V to 6.7 dB at ff, high passives, -40 C and 1.98 V, while the high range's loop holds its S21 within a few dB. The low range's loop gain is small, so its S21 follows the stage currents, which follow the supply (design review, row U3). The attempts on it are in doc/attempts/range.md, and it is listed in signoff/pending.
+
+## Close to their rows
+
+- S11 of the high range is -9.51 dB at ss, 1.98 V and -40 C with high passives, worst at the low end of the band, where the input resistance falls below 50 ohm as the loop gain rises with the supply. It meets the -9 dB row with 0.5 dB to spare. R2's cut to nine units (design review, row W3) took 1.1 dB of it, since the same run on the core with ten units gave -10.6 dB there.
+- K is 1.85 at the same crossing, the lowest of the run.
+- The low range's S11 is -11.3 dB at worst, at ss with high passives, 85 C and 1.62 V, and a -30 dBm tone settles within 157 ns of a low_gain edge at worst, at ss with low passives, 85 C and 1.62 V. Both meet their rows.
+- No bench of the run reached its operating point through ngspice's transient fallback (design review, row U4).
 
 ## Mended on the way
 

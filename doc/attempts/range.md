@@ -27,4 +27,19 @@ The low range was rebuilt so that no switch channel sits at a mid-rail node (iba
 
 Attempt 10 is the present design. The step is flat to within 0.7 dB across the band at every corner, because the steered fingers take their share of stage 1's gain at every frequency and nothing in the low range returns to a replica. Over the supply and temperature range of the three corners the step spans 10.7 dB (ss, 1.98 V, -40 C) to 13.7 dB (ff, 1.62 V, 85 C), since the high range's loop gain still moves with the supply. Attempt 11 cost 0.2 dB of S21 and 3 % of stage 1's current in the high range for no gain in the step, and was reverted. P1dB in the low range with attempt 10 is -10.2 dBm at tt and -13.1 dBm at ss, and -13.1 dBm at worst over the supply and temperature range, from the compression bench on the schematic.
 
-With attempt 10 the low range's operating point at ff, 1.98 V, -40 C was reached only through ngspice's transient fallback, which reads low_gain's first transient value and so solved the high range: the range bench then saw no step. The steered sources, left open by their switches, have no defined level, and the solver's gmin stepping did not converge there. The range bench now selects its range with a DC source of its own, so that an operating point from the fallback stands in the range selected, and the termination's open sources are pulled to the far rail by one-finger devices that are on only while their switches are off. A scratch run with the same pulls on the steered sources of the core converged at that crossing; they are not in the drawn core, and the fallback at the cold crossings stays open in the design review.
+With attempt 10 the low range's operating point at ff, 1.98 V, -40 C was reached only through ngspice's transient fallback, which reads low_gain's first transient value and so solved the high range: the range bench then saw no step. The steered sources, left open by their switches, have no defined level, and the solver's gmin stepping did not converge there. The range bench now selects its range with a DC source of its own, so that an operating point from the fallback stands in the range selected, and the termination's open sources are pulled to the far rail by one-finger devices that are on only while their switches are off. A scratch run with the same pulls on the steered sources of the core converged at that crossing, but they are not in the drawn core. The fallback was later removed by nodesets that set the range's logic and its open sources at the levels of the range asked for (design review, row U4).
+
+## The step at the crossings
+
+At the crossings of the specification's ranges (doc/crossings.md) the step spread wider than the 10 to 14 dB window allows. The low range's loop gain is small, so its S21 follows the stage currents, and these follow the supply (design review, row U3). The attempts below were each run on the schematic in a scratch copy of the project with `signoff sim benches/crossings/crossings.toml range --corner ss_cold_low_passives,ff_hot_high_passives --schematic --samples 0`, which puts the passives at each extreme against the transistors at the other, with the supply and temperature points. The largest step across the band fell at ss with low passives, 85 C and 1.62 V, and the smallest at ff with high passives, -40 C and 1.98 V, in every attempt.
+
+| Attempt | Change | Largest step | Smallest step | Span |
+|---|---|---|---|---|
+| base | attempt 10 on the core with R2 of ten units | 14.87 dB | 10.56 dB | 4.31 dB |
+| 12 | R2 of nine units, for the drawn core's gain at ff (design review, row W3) | 14.48 dB | 10.17 dB | 4.31 dB |
+| 13 | attempt 12 with 10 unit pairs kept | 13.53 dB | 9.45 dB | 4.08 dB |
+| 14 | attempt 12 with a stage-3 extension of 14 fingers and 14 units | 13.45 dB | 8.99 dB | 4.46 dB |
+| 15 | attempt 12 with 10 unit pairs kept and an extension of 4 | 14.16 dB | 10.14 dB | 4.02 dB |
+| 16 | attempt 12 with 11 unit pairs kept and an extension of 4 | 13.31 dB | 9.49 dB | 3.82 dB |
+
+Attempt 12 is the present design. Each further kept pair lowers both ends, the largest step by about 0.2 dB more than the smallest, while the extension moves both ends by nearly the same amount. A smaller extension only brings the smallest step back up, and attempts 15 and 16 narrow the span by up to 0.5 dB. Attempt 16 alone brings the span under the window's 4 dB, but its smallest step falls below 10 dB, and the drawn core adds about 0.6 dB to the span on the schematic's: the extracted crossings run before attempt 12 gave 15.41 and 10.50 dB against the base's 14.87 and 10.56 dB. The two smaller extensions also cost P1dB in the low range, -14.00 dBm in attempt 15 and -14.34 dBm in attempt 16 at worst at ss over the supply and temperature range, against -15 dBm. No change to the split of stage 1 alone holds the step inside the window at every crossing while the stage currents move with the supply, so the row stays on signoff/pending until they are held (ibawave architecture, DC design).
