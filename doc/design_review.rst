@@ -6,7 +6,7 @@ three further cases. Each row gives the failing case, its severity, the fix take
 reason for none) and the bench or run that covers it. Rows R1 to R11 are from the first review;
 rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circuit was simulated. Rows S1 to S8 are from the review of
 the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
-in the README. Rows L1 to L8 were met while the core was drawn; their figures are from runs on
+in the README, except the operating point's and the capacitors', which are from the review benches (doc/review_runs.md). Rows L1 to L8 were met while the core was drawn; their figures are from runs on
 intermediate drawings, except where a row of the sign-off run is named. Rows U1 to U9 are from the review of the drawn amplifier and V1 to V4 from the review of the third
 plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn again.
 
@@ -132,33 +132,33 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - S1
      - The amplifier compressed at the wake bench's own -30 dBm tone, with an input P1dB near -39 dBm at tt, because S21 was 26 dB and the buffer's sink could not carry the peak load current.
      - serious
-     - Loop gain cut to about 12 with RF of 500 ohm (S21 17.2 to 17.7 dB), buffer sink driven in antiphase from n2, stage 2 push-pull, M3 sized for the source current. Input P1dB -21.9 dBm at tt and -24.8 dBm at ss.
+     - Loop gain cut to about 12 with RF of 500 ohm (S21 at 500 MHz 16.5 to 16.9 dB), buffer sink driven in antiphase from n2, stage 2 push-pull, M3 sized for the source current. Input P1dB -21.8 dBm at tt and -24.4 dBm at ss.
      - compression bench at every corner (own row p1db); doc/attempts/p1db.md
    * - S2
      - Wake missed 250 ns at ss, because the pre timer was a long PMOS and the tone only appeared once pre ended.
      - serious
-     - Timer fed by a quarter unit current from the master of vbp2, y held at a replica level during pre, vbp3's filter shorted and vbp1, vbp2 and the returns boosted during pre with their switches at the rails. Wake is 130, 216 and 70 ns at tt, ss and ff.
+     - Timer fed by 0.16 to 0.18 of a unit current from the master of vbp2, y held at a replica level during pre, vbp3's filter shorted and vbp1, vbp2 and the returns boosted during pre with their switches at the rails. Wake is 133, 217 and 70 ns at tt, ss and ff.
      - wake and rewake at every corner, with pre_ns printed; doc/attempts/wake.md
    * - S3
      - The kit's short NMOS has drain noise of 2 to 3.6 times 4kT*gm, and M1 carried most of F - 1.
      - serious
      - MP1 has 16 um fingers at M1's current and M1 stays a unit device; MP2 is a second transconductor; M3 is an L = 0.5 um device; vbp3 is filtered; the input damping resistor is gone.
-     - noise bench at every corner (row nf_band, 4.47 dB worst at ff); 5.10 dB at the ff, 1.62 V, 85 C crossing is listed
+     - noise bench at every corner (row nf_band, 4.56 dB worst at ff); 5.13 dB at the ff, 1.62 V, 85 C crossing is listed
    * - S4
      - The reference current had a 14.5 % sigma under mismatch with a one-unit reference pair.
      - serious
-     - Reference pair of four unit fingers, RB of 1.25 units; long fingers in the mirrors from iref. iref sigma over mean 3.8 %, S21 sigma 0.24 dB under 16 seeds at tt.
+     - Reference pair of four unit fingers, RB of 1.25 units; long fingers in the mirrors from iref. iref sigma over mean 3.8 %, S21 sigma 0.23 dB under 16 seeds at tt.
      - own rows iref_spread and s21_mid_sigma
    * - S5
      - The two-tone frequencies were not the specification's 500 and 510 MHz.
      - moderate
-     - The two tones are 500 and 510 MHz, as the specification sets; the model is not built yet.
-     - model bench (pending)
+     - The two tones are 500 and 510 MHz, as the specification sets, in the model and in the two-tone bench.
+     - model bench (stretch row iip3); make twotone
    * - S6
      - About 90 pF of MIM took far more area than the core.
      - moderate
-     - Return replicas and gate-line bypass are MOS capacitors (30 and 60 pF NMOS on the returns, 8 pF PMOS on each line); the MIM left is cc1, cc2, the feedback capacitor, the timer and two 2 pF bypasses.
-     - area printed by the drawn core's sign-off (not drawn yet)
+     - Return replicas and gate-line bypass are MOS capacitors (NMOS on the returns, 52.7 and 53.8 pF at their bias at tt, and PMOS on each line, 3.9 pF on vbp1 and 5.6 pF on vbp2 and vbp3); the MIM left is cc1, cc2, the feedback capacitor, the timer and two 2 pF bypasses.
+     - area printed by signoff/lna_core.toml (21820 um2 for the core)
    * - S7
      - ibawave.worst had no caller in the product.
      - minor
@@ -177,12 +177,12 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - T2
      - The supply line did not add up and left out the reference fix, M3 and the low range.
      - serious
-     - Current measured awake in both ranges: 11.6 mA at tt in each, after the masters and replicas were halved.
+     - Current measured awake in both ranges after the masters and replicas were halved: 11.1 mA in the high range and 8.3 mA in the low range at tt.
      - supply bench (rows idd_active and idd_low)
    * - T3
      - The y node's noise refers through A(A + 1)/(A + 2) times (1/RF + 1/Ry), so its share grows at the lower loop gain.
      - serious
-     - Noise of the y node cut as in S3. The 4 dB stretch is missed (4.16 dB at tt).
+     - Noise of the y node cut as in S3. The 4 dB stretch is missed (4.19 dB at tt).
      - noise bench (row nf_band, stretch nf_typ)
    * - T4
      - With y held at vss during pre, in starts short of its level and a level-detected pre never ends.
@@ -192,7 +192,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - T5
      - Cutting RF and A together leaves the low range mismatched, and n1 swings too far.
      - serious
-     - Switched shunts from in, n1 and n2 to their return replicas, RF unchanged. Met at tt and ff; at ss the mid-rail transmission gates do not conduct and the rows are listed.
+     - Switched shunts from in, n1 and n2 to their return replicas, RF unchanged. At ss the mid-rail transmission gates did not conduct; the low range was rebuilt with its switches at the rails (U1).
      - range and compression benches (own rows); doc/attempts/range.md
    * - L1
      - The first drawing, with the schematic's 0.13 pF feedback capacitor, gave S11 of -8.75 dB at
@@ -271,7 +271,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - U5
      - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
      - moderate
-     - With the rebuilt low range the overshoot is gone and wake at ss is 149 ns on the schematic. Three further changes to the boosts and the timer gave nothing and were reverted. On the extracted core the sign-off run gives 221 ns at ss, so the 200 ns aim is not reached on the drawn amplifier; the row's 250 ns is met.
+     - With the rebuilt low range the overshoot is gone and wake at ss is 149 ns on the schematic. Three further changes to the boosts and the timer gave nothing and were reverted. On the extracted core the sign-off run gives 217 ns at ss, so the 200 ns aim is not reached on the drawn amplifier; the row's 250 ns is met.
      - wake and rewake at every corner in both ranges (rows wake, rewake, wake_low, rewake_low); doc/attempts/wake.md, attempts 17 to 20
    * - U6
      - Capacitor values in the comments were not the values at the devices' bias.

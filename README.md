@@ -20,30 +20,30 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 
 | Figure | tt | Worst corner |
 |---|---|---|
-| S21, 100 to 900 MHz, high range | 15.1 dB | 14.2 dB (ss) |
-| S11, 100 to 900 MHz, high range | -15.2 dB | -12.3 dB (ss) |
-| Rollett K, 10 MHz to 10 GHz | 2.97 | 2.73 (ss) |
-| abs(Delta), 10 MHz to 10 GHz | 0.296 | 0.344 (ss) |
-| Noise figure, 200 to 900 MHz | 4.3 dB | 4.69 dB (ff) |
-| Gain of a -30 dBm tone at 500 MHz, transient | 16.3 dB | 15.8 dB (ss) |
-| Wake-up to within 0.5 dB | 135 ns | 221 ns (ss) |
-| Wake-up after a 90 ns sleep | 120 ns | 186 ns (ss) |
-| Tone gain after a 0.6 V step at the input | 16.3 dB | 15.8 dB (ss) |
-| Input P1dB at 500 MHz, high range | -21.6 dBm | -24.2 dBm (ss) |
-| Input P1dB at 500 MHz, low range | -10.1 dBm | -13.4 dBm (ss) |
-| S21 step between the ranges at 500 MHz | 12.9 dB | 12.8 dB (ff) |
-| Smallest range step, 100 to 900 MHz | 12.2 dB | 12.1 dB (ff) |
-| Largest range step, 100 to 900 MHz | 13.2 dB | 13.4 dB (ss) |
-| S11, 100 to 900 MHz, low range | -15 dB | -12 dB (ss) |
-| Rollett K, low range | 16.6 | 14.2 (ss) |
-| abs(Delta), low range | 0.276 | 0.321 (ss) |
-| Tone settled after a low_gain edge | 24.7 ns | 62.5 ns (ss) |
+| S21, 100 to 900 MHz, high range | 15.7 dB | 14.8 dB (ss) |
+| S11, 100 to 900 MHz, high range | -14.3 dB | -13.3 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | 2.57 | 2.33 (ss) |
+| abs(Delta), 10 MHz to 10 GHz | 0.296 | 0.345 (ss) |
+| Noise figure, 200 to 900 MHz | 4.19 dB | 4.56 dB (ff) |
+| Gain of a -30 dBm tone at 500 MHz, transient | 16.8 dB | 16.2 dB (ss) |
+| Wake-up to within 0.5 dB | 133 ns | 217 ns (ss) |
+| Wake-up after a 90 ns sleep | 118 ns | 181 ns (ss) |
+| Tone gain after a 0.6 V step at the input | 16.8 dB | 16.2 dB (ss) |
+| Input P1dB at 500 MHz, high range | -21.8 dBm | -24.4 dBm (ss) |
+| Input P1dB at 500 MHz, low range | -10.3 dBm | -13.6 dBm (ss) |
+| S21 step between the ranges at 500 MHz | 12.6 dB | 12.5 dB (ff) |
+| Smallest range step, 100 to 900 MHz | 11.8 dB | 11.7 dB (ff) |
+| Largest range step, 100 to 900 MHz | 13 dB | 13.3 dB (ss) |
+| S11, 100 to 900 MHz, low range | -15.5 dB | -12.3 dB (ss) |
+| Rollett K, low range | 16.6 | 14.3 (ss) |
+| abs(Delta), low range | 0.275 | 0.32 (ss) |
+| Tone settled after a low_gain edge | 23.6 ns | 62.3 ns (ss) |
 | Active supply current, high range | 11.1 mA | 11.1 mA (tt) |
 | Active supply current, low range | 8.3 mA | 8.3 mA (tt) |
 | Power-down supply current, ff and 85 C | | 1.07 uA (ff) |
 | Reference start from zero current | 99.4 ns | 141 ns (ss) |
-| Model S21 at 500 MHz against the transistors, size of the error | 0.153 dB | 0.156 dB (ff) |
-| IIP3 from the model, tones at 500 and 510 MHz | -10.6 dBm | -13.9 dBm (ss) |
+| Model S21 at 500 MHz against the transistors, size of the error | 0.144 dB | 0.145 dB (ff) |
+| IIP3 from the model, tones at 500 and 510 MHz | -10.7 dBm | -14.2 dBm (ss) |
 <!-- end results -->
 
 The first table holds the range rows at their worst corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
@@ -51,16 +51,16 @@ The first table holds the range rows at their worst corner. The low range at tt 
 <!-- low_range -->
 | Figure | tt | ff |
 |---|---|---|
-| S21 step between the ranges at 500 MHz | 12.9 dB | 12.8 dB |
-| Smallest range step, 100 to 900 MHz | 12.2 dB | 12.1 dB |
-| Largest range step, 100 to 900 MHz | 13.2 dB | 13.1 dB |
-| S11, 100 to 900 MHz, low range | -15 dB | -18.3 dB |
-| Rollett K, low range | 16.6 | 19.7 |
-| abs(Delta), low range | 0.276 | 0.286 |
-| Tone settled after a low_gain edge | 24.7 ns | 24.3 ns |
+| S21 step between the ranges at 500 MHz | 12.6 dB | 12.5 dB |
+| Smallest range step, 100 to 900 MHz | 11.8 dB | 11.7 dB |
+| Largest range step, 100 to 900 MHz | 13 dB | 12.8 dB |
+| S11, 100 to 900 MHz, low range | -15.5 dB | -19.2 dB |
+| Rollett K, low range | 16.6 | 19.6 |
+| abs(Delta), low range | 0.275 | 0.286 |
+| Tone settled after a low_gain edge | 23.6 ns | 23.2 ns |
 <!-- end low_range -->
 
-The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.30 dB against 4 dB, and IIP3 is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the two stretch rows, and the noise figure and the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md). Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4).
+The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.19 dB against 4 dB, and IIP3 is missed on the model and on the transistors (doc/twotone.md). What is not met stands in signoff/pending with its reason: the two stretch rows, and the noise figure and the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md). Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4).
 
 From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 21820 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 19.6 dB at tt, 19.9 dB at ss and 18.5 dB at ff against the 18 dB of row core_gain, and that run ends in SIGNOFF PASS.
 
@@ -107,7 +107,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 | `make twotone` | runs the two-tone bench at tt and ss and writes doc/twotone.md and its plot, doc/plots/twotone.png |
 
-`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole of .ci/run took 59 minutes on this 8-core machine in a fresh clone. `make` took about 11 of them, `signoff run signoff/ibawave.toml` nearly all the rest, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
+`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole of .ci/run took 51 minutes on this 8-core machine in a fresh clone. `make` took about 2 of them, `signoff run signoff/ibawave.toml` nearly all the rest, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
 
 In a fresh clone `make venv` must come first, because the benches' posts run in .venv. Single benches then run while designing with `signoff sim signoff/ibawave.toml BENCH --corner tt`.
 

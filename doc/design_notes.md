@@ -36,7 +36,7 @@ With S21 near 26 dB, the -30 dBm tone needs nearly 3.6 mA of swing into 50 ohm, 
 
 ## Operating point by the transient fallback
 
-Some benches reached their operating point only by ngspice's transient fallback. The noise and rewake benches and two review benches now carry a .nodeset of the awake levels at tt; the others converge without it, and the sign-off run reports no fallback.
+Some benches reached their operating point only by ngspice's transient fallback. The noise and rewake benches and two review benches were given a .nodeset of the awake levels at tt. After the low range was rebuilt, the range and compression_low benches still fell back at -40 C, because the sources that the range switches leave open are held only by leakage there. The nodeset, benches/awake.nodeset, now also sets the wake logic and the range's logic and open sources at the levels of the range that each bench selects (design review, row U4).
 
 # Second revision
 

@@ -27,7 +27,7 @@ The enable buffer is three inverters; pd is the last. While pd is high, PMOS swi
 
 ## Pre pulse
 
-Four PMOS of the master's shape in series, from the master of vbp2, charge a 1.35 pF MIM timer with about a quarter of the unit current, so the pulse follows the reference: 93, 134 and 66 ns at tt, ss and ff in the sign-off run, counted from en. A minimum NMOS empties the timer within a few ns of en falling, so every wake gets a whole pulse. While pre is high:
+Four PMOS of the master's shape in series, from the master of vbp2, charge a 1.35 pF MIM timer with 0.16 to 0.18 of a unit current, so the pulse follows the reference: 93, 135 and 67 ns at tt, ss and ff in the sign-off run, counted from en. A minimum NMOS empties the timer within a few ns of en falling, so every wake gets a whole pulse. While pre is high:
 - twelve more master units are switched onto vbp1, eight onto vbp2, and eight more units of current and diode onto each return replica, so the lines and returns reach their levels within pre at the levels they keep afterwards; every boost switch sits at a rail, where it has full gate drive;
 - the y replica runs: four unit currents through three quarters of a load unit into a four-unit diode give in's level plus the level shift;
 - lg is held low, so every wake starts in the high range.

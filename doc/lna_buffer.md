@@ -195,7 +195,7 @@ In the wake run at ss, out fell from its sleep level of 0.098 V to 0.027 V durin
 - y_p1db_v is 0.353 V at tt and 0.233 V at ss on the block bench, against 0.4 V and 0.3 V.
 - The stack at ss adds to 1.607 V against the 1.55 V budget.
 
-Neither holds back the whole amplifier of the present revision. With the core's loop gain near 12, stage 2 push-pull and the feedback capacitor across RF, the sign-off run named in the README gives an input P1dB of -24.2 dBm at ss against the -25 dBm row and S11 of -12.3 dB at ss, and y is held at its replica level during pre, so out no longer falls then. The whole-amplifier figures in the section above are from the first cut of the core and were not rerun.
+Neither holds back the whole amplifier of the present revision. With the core's loop gain near 12, stage 2 push-pull and the feedback capacitor across RF, the sign-off run named in the README gives an input P1dB of -24.4 dBm at ss against the -25 dBm row and S11 of -13.3 dB at ss, and y is held at its replica level during pre, so out no longer falls then. The whole-amplifier figures in the section above are from the first cut of the core and were not rerun.
 
 ## Design notes
 

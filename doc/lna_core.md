@@ -41,7 +41,7 @@ The capacitors are given at their bias. The figures below are from `signoff sim 
 
 ## Sleep and wake
 
-While pd is high, y is held at vss, so in follows it through RF and every stage is off. When en rises, lna_bias raises pre for about 93 ns at tt (134 ns at ss, 66 ns at ff). During pre, M1 is diode-connected from in to n1 by a transmission gate, so MP1 charges the 100 pF input capacitor to one VGS, g1 and g2 are tied to their lines, and y is held at vyp, a replica of its awake level, so RF carries only the level-shift current. When pre falls the loop closes from a state near its operating point. The wake figures and their attempts are in doc/attempts/wake.md.
+While pd is high, y is held at vss, so in follows it through RF and every stage is off. When en rises, lna_bias raises pre for about 93 ns at tt (135 ns at ss, 67 ns at ff, in the sign-off run). During pre, M1 is diode-connected from in to n1 by a transmission gate, so MP1 charges the 100 pF input capacitor to one VGS, g1 and g2 are tied to their lines, and y is held at vyp, a replica of its awake level, so RF carries only the level-shift current. When pre falls the loop closes from a state near its operating point. The wake figures and their attempts are in doc/attempts/wake.md.
 
 ## Layout
 
@@ -70,7 +70,7 @@ The core is 21820 um2, from `signoff run signoff/lna_core.toml` (figure lna_core
 |---|---|---|---|
 | in | 10 fF | 281 fF | 178 fF to g1 |
 | n1 | 8 fF | 299 fF | 89 fF to s1p |
-| n2 | 5 fF | 67 fF | 25 fF to vss |
+| n2 | 5 fF | 66 fF | 24 fF to vss |
 | y | 8 fF | 84 fF | 16 fF to in |
 | g1 | 3 fF | 300 fF | 178 fF to in |
 <!-- end wiring -->

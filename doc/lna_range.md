@@ -29,6 +29,6 @@ At tt the termination carries 1.39 mA for a gm of 11.6 mS in the low range, or a
 
 ## Figures
 
-The figures of the low range at tt are from the range bench in the run of `make`, which is `signoff sim signoff/ibawave.toml ... --corner tt --schematic --samples 0`, on the schematic core, so the drawn core's wiring is not in them. S21 at 500 MHz falls by 12.5 dB from the high range to the low, and by 12.0 to 12.6 dB from 100 to 900 MHz, to 4.1 dB at 500 MHz. The low range's S11 is -18.0 dB at worst from 100 to 900 MHz. Its Rollett K is at least 16.9 and abs(Delta) at most 0.24 from 10 MHz to 10 GHz. Its noise figure is 18.5 dB at worst from 200 to 900 MHz. A -30 dBm tone settles within 25.2 ns of the slower low_gain edge.
+The figures of the low range at tt are from the range bench in the run of `make`, which is `signoff sim signoff/ibawave.toml ... --corner tt --schematic --samples 0`, on the schematic core, so the drawn core's wiring is not in them. S21 at 500 MHz falls by 12.2 dB from the high range to the low, and by 11.6 to 12.3 dB from 100 to 900 MHz, to 4.9 dB at 500 MHz. The low range's S11 is -19.0 dB at worst from 100 to 900 MHz. Its Rollett K is at least 16.5 and abs(Delta) at most 0.24 from 10 MHz to 10 GHz. Its noise figure is 18.2 dB at worst from 200 to 900 MHz. A -30 dBm tone settles within 24.3 ns of the slower low_gain edge.
 
-The same run takes the step, S11, K, abs(Delta) and settling at tt over 1.62 and 1.98 V and -40 and 85 C. The step there spans 11.6 dB (1.98 V, -40 C) to 13.3 dB (1.62 V, 85 C) at 500 MHz and 11.0 to 13.3 dB across the band, S11 stays below -14.9 dB, and the tone settles within 61.1 ns. The step is flat across the band because the steered units take the same share of stage 1's gain at every frequency and nothing in the low range returns to a replica. No row of the specification reads the low range's noise figure. At 18.5 dB it lies 14.3 dB above the high range's 4.24 dB at tt (`signoff sim signoff/ibawave.toml noise --corner tt,ff --schematic --samples 0 -j 2`), which is more than the step. Stage 1's gain falls below 1 in the low range, so the noise of the later stages is no longer divided by it. A copy of the review's contributions bench run once with low_gain high, which is not among the project's benches, put 14.0 of the 70 of F - 1 at 200 MHz in M2, 12.3 in the kept M1, 6.1 in M3 and 1.9 in the termination.
+The same run takes the step, S11, K, abs(Delta) and settling at tt over 1.62 and 1.98 V and -40 and 85 C. The step there spans 11.2 dB (1.98 V, -40 C) to 13.0 dB (1.62 V, 85 C) at 500 MHz and 10.6 to 13.0 dB across the band, S11 stays below -15.6 dB, and the tone settles within 61.3 ns. The step is flat across the band because the steered units take the same share of stage 1's gain at every frequency and nothing in the low range returns to a replica. No row of the specification reads the low range's noise figure. At 18.2 dB it lies 14.1 dB above the high range's 4.14 dB at tt from the noise bench of the same run, which is more than the step. Stage 1's gain falls below 1 in the low range, so the noise of the later stages is no longer divided by it. A copy of the review's contributions bench run once with low_gain high on the core with R2 of ten units, which is not among the project's benches, put 14.0 of the 70 of F - 1 at 200 MHz in M2, 12.3 in the kept M1, 6.1 in M3 and 1.9 in the termination.

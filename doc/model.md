@@ -44,24 +44,24 @@ From `signoff run signoff/ibawave.toml` (the model bench's command.log at each c
 <!-- model -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| S21 at 500 MHz, whole chain on transistors | 16.4 dB | 16 dB | 16.4 dB |
-| S21 at 500 MHz, model | 16.3 dB | 15.8 dB | 16.2 dB |
-| Size of the model's error | 0.153 dB | 0.15 dB | 0.156 dB |
-| S11 at 500 MHz, model | -32.2 dB | -23.4 dB | -34.4 dB |
-| Noise figure at 500 MHz, model | 3.84 dB | 3.45 dB | 4.21 dB |
-| IIP3, tones at 500 and 510 MHz, model | -10.6 dBm | -13.9 dBm | -7.95 dBm |
-| Input P1dB at 500 MHz, model | -20.6 dBm | -24.1 dBm | -17.9 dBm |
-| S21 at 500 MHz, low range, model | 3.38 dB | 2.62 dB | 3.44 dB |
-| Noise figure at 500 MHz, low range, model | 17.9 dB | 17.1 dB | 18.7 dB |
-| Input P1dB at 500 MHz, low range, model | -7.4 dBm | -11.2 dBm | -4.76 dBm |
+| S21 at 500 MHz, whole chain on transistors | 16.9 dB | 16.5 dB | 16.8 dB |
+| S21 at 500 MHz, model | 16.8 dB | 16.3 dB | 16.7 dB |
+| Size of the model's error | 0.144 dB | 0.143 dB | 0.145 dB |
+| S11 at 500 MHz, model | -25.6 dB | -22.1 dB | -29.5 dB |
+| Noise figure at 500 MHz, model | 3.73 dB | 3.34 dB | 4.07 dB |
+| IIP3, tones at 500 and 510 MHz, model | -10.7 dBm | -14.2 dBm | -8.03 dBm |
+| Input P1dB at 500 MHz, model | -20.8 dBm | -24.3 dBm | -18 dBm |
+| S21 at 500 MHz, low range, model | 4.22 dB | 3.46 dB | 4.28 dB |
+| Noise figure at 500 MHz, low range, model | 17.5 dB | 16.7 dB | 18.3 dB |
+| Input P1dB at 500 MHz, low range, model | -7.76 dBm | -11.7 dBm | -4.98 dBm |
 | Stage 1 transconductance, M1 and MP1 | 78.3 mS | 67.2 mS | 92.9 mS |
 | Stage 2 transconductance, M2 and MP2 | 16.4 mS | 14.5 mS | 18.9 mS |
 | Stage 3 transconductance, M3 | 4.47 mS | 4.36 mS | 4.64 mS |
 | Feedback resistance | 502 ohm | 553 ohm | 445 ohm |
 | Feedback capacitance, Cf with the core's own | 312 fF | 351 fF | 276 fF |
-| Gain A from in to y, from the stages alone | 9.83 | 10.3 | 8.68 |
+| Gain A from in to y, from the stages alone | 10.8 | 11.3 | 9.53 |
 <!-- end model -->
 
-Against the transistors, the model's S21 reads 0.15 to 0.16 dB low at each corner. Its IIP3 reads 1.9 dB above the two-tone record's -12.5 dBm at tt and 1.6 dB above its -15.5 dBm at ss; that record was made on the previous revision and sets the two side by side from its own run (doc/twotone.md). The model's P1dB lies within 1.1 dB of the compression bench's in the high range (-21.6, -24.2 and -19.0 dBm at tt, ss and ff in the sign-off run). In the low range it reads 2.2 to 2.9 dB above the bench's -10.1, -13.4 and -7.7 dBm, so the model is not used for the low range's compression. The stages' output and cross terms matter here: with the transconductances' own cubics alone, an earlier form of the model read 3.4 dB above the transistors' IIP3 at tt.
+Against the transistors, the model's S21 reads 0.14 to 0.15 dB low at each corner. Its IIP3 reads 1.8 dB above the two-tone record's -12.5 dBm at tt and 1.3 dB above its -15.5 dBm at ss; that record was made on the previous revision and sets the two side by side from its own run (doc/twotone.md). The model's P1dB lies within 1.2 dB of the compression bench's in the high range (-21.8, -24.4 and -19.2 dBm at tt, ss and ff in the sign-off run). In the low range it reads 1.9 to 2.9 dB above the bench's -10.3, -13.6 and -7.8 dBm, so the model is not used for the low range's compression. The stages' output and cross terms matter here: with the transconductances' own cubics alone, an earlier form of the model read 3.4 dB above the transistors' IIP3 at tt.
 
 The planted fault tests/faults/buffer_sink_net.patch feeds the buffer's sink from n1 instead of n2 in cir/ibawave.spice. The whole chain then loses about 5 dB of S21 at tt (11.6 dB against the model's 16.7 dB, from `signoff sim signoff/ibawave.toml model --corner tt` on a copy with the patch applied), while the model, built from the blocks, does not share the slip, so model_agree fails. The sign-off run's faults check applies the patch and finds the row failed.

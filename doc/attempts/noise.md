@@ -1,6 +1,6 @@
 # Noise figure at the hot, low-supply crossing
 
-The specification's noise row asks for at most 5 dB from 200 to 900 MHz. It is met at the three sign-off corners (4.54 dB at ff, in the README's run), and missed at one crossing outside them: ff, 1.62 V, 85 C with low passives. Each attempt below was run on the drawn core, extracted, with `signoff sim benches/crossings/crossings.toml noise --corner ff_hot_low_supply --samples 0`, after the change was made in both cir/lna_core.spice and layout/lna_core.py and the core redrawn.
+The specification's noise row asks for at most 5 dB from 200 to 900 MHz. It is met at the three sign-off corners (4.56 dB at ff, in the README's run), and missed at one crossing outside them: ff, 1.62 V, 85 C with low passives. Each attempt below was run on the drawn core, extracted, with `signoff sim benches/crossings/crossings.toml noise --corner ff_hot_low_supply --samples 0`, after the change was made in both cir/lna_core.spice and layout/lna_core.py and the core redrawn.
 
 | Attempt | Change | NF at 200 MHz | NF at 900 MHz | Kept |
 |---|---|---|---|---|

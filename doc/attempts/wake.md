@@ -47,4 +47,4 @@ The low range was rebuilt with its switches at the rails, which removed the vret
 
 With attempt 17 the tone at ss no longer overshoots when pre ends, and wake at ss is 149 ns against the 200 ns aimed at. The 1.6 dB overshoot and its 100 ns decay of the earlier revision are gone. The revision removed the range's shunts and the vret0 return, which charged through a replica's diode after pre, and they are the likely cause, but no run isolated one change. Attempts 18 to 20 gave nothing at ss and were reverted, so attempt 17 is the present design. With low_gain high the wake includes the low range's own settling after pre, about 65 ns at ss.
 
-On the drawn core the aim is missed. The sign-off run named in the README, with lna_core extracted, gives wake_ns of 135, 221 and 70 ns at tt, ss and ff and wake_low_ns of 140, 218 and 113 ns, all within the 250 ns row. The extracted core adds some 70 ns at ss to the schematic's 149 ns. No run has yet found which of the drawn core's nodes settles that slowly.
+On the drawn core the aim is missed. The sign-off run named in the README, with lna_core extracted, gives wake_ns of 133, 217 and 70 ns at tt, ss and ff and wake_low_ns of 139, 215 and 112 ns, all within the 250 ns row, with R2 of nine units (design review, row W3). The extracted core adds some 70 ns at ss to the schematic's 149 ns. No run has yet found which of the drawn core's nodes settles that slowly.
