@@ -46,11 +46,10 @@ noise v(p2) vport1 dec 50 10meg 2g
 setplot previous
 wrdata range_noise.txt inoise_spectrum onoise_spectrum
 
-* 400 ns awake in the high range, then 500 ns after each edge
+* 400 ns awake in the high range, then 500 ns after each edge. reset has closed port 2 again,
+* so its own 50 ohm is the load
 alterparam low=0
 reset
-alter rload 50
-alter @vport2[z0] = 1e12
 save v(p2) v(low_gain)
 tran 50p 1400n 0 50p
 wrdata range.txt v(p2) v(low_gain)

@@ -266,7 +266,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - U4
      - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback, and after the low range was rebuilt the range and compression_low benches still did at -40 C.
      - moderate
-     - The awake nodeset holds the wake logic at its awake levels, the reference's PMOS gate lines one VSG below vdd, and the range's logic and the sources that its switches leave open at the levels of the range asked for, through a parameter low of each bench. An open source is held only by leakage, which at -40 C is too weak for gmin stepping to find it. The range bench, the loop bench and the model's chain change range with alterparam and reset, so that each range's operating point starts from its own nodeset. Four earlier scratch changes (pulls on the open sources, the nodeset left out or a 1 Tohm shunt on every node, a Newton limit of 1000 steps, the KLU solver) each removed the fallback at some crossings and brought it at others. The supply bench takes the nodeset too, since it fell back at ss, 1.62 V and -40 C with low passives, and the core bench of the core's own configuration takes the range's part of it under its own node names, since it fell back at ss. With the nodeset no run fell back: the range and compression_low benches at tt, ss and ff with the supply and temperature points and the compression, upset and rewake benches at tt, ss and ff on the schematic, the sparam and noise benches at tt, ss and ff on the extracted core, and every bench of make crossings at the four crossings on the extracted core. The range and compression_low figures moved by less than 0.1 dB where they had fallen back.
+     - The awake nodeset holds the wake logic at its awake levels, the reference's PMOS gate lines one VSG below vdd, and the range's logic and the sources that its switches leave open at the levels of the range asked for, through a parameter low of each bench. An open source is held only by leakage, which at -40 C is too weak for gmin stepping to find it. The range bench, the loop bench and the model's chain change range with alterparam and reset, so that each range's operating point starts from its own nodeset. Four earlier scratch changes (pulls on the open sources, the nodeset left out or a 1 Tohm shunt on every node, a Newton limit of 1000 steps, the KLU solver) each removed the fallback at some crossings and brought it at others. The supply bench takes the nodeset too, since it fell back at ss, 1.62 V and -40 C with low passives, and the core bench of the core's own configuration takes it whole, with its blocks wired and named as in ibawave, since it fell back at ss. With the nodeset no run fell back: the range and compression_low benches at tt, ss and ff with the supply and temperature points and the compression, upset and rewake benches at tt, ss and ff on the schematic, the sparam and noise benches at tt, ss and ff on the extracted core, and every bench of make crossings at the four crossings on the extracted core. The range and compression_low figures moved by less than 0.1 dB where they had fallen back.
      - run logs of the sign-off run and of make crossings
    * - U5
      - Wake at ss was 223 ns: the tone overshot by 1.6 dB when pre ended and decayed near 100 ns.
