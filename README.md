@@ -107,7 +107,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
 | `make twotone` | runs the two-tone bench at tt and ss and writes doc/twotone.md and its plot, doc/plots/twotone.png |
 
-`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole of .ci/run took 51 minutes on this 8-core machine in a fresh clone. `make` took about 2 of them, `signoff run signoff/ibawave.toml` nearly all the rest, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
+`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole of .ci/run took 59 minutes on this 8-core machine in a fresh clone. `make` took about 2 of them, `signoff run signoff/ibawave.toml` nearly all the rest, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
 
 In a fresh clone `make venv` must come first, because the benches' posts run in .venv. Single benches then run while designing with `signoff sim signoff/ibawave.toml BENCH --corner tt`.
 
