@@ -74,7 +74,7 @@ xrlsc2 rlsc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * gate line bypass
 * every pmos line has a pmos capacitor of twelve 20 um by 4 um fingers to vdd. at its line's vsg it
-* gives 3.9 pF on vbp1 and 5.6 pF on vbp2 and vbp3 at tt, 4.3 and 5.8 pF at ss, in a third to a half
+* gives 4.0 pF on vbp1 and 5.7 and 5.6 pF on vbp2 and vbp3 at tt, 4.6, 6.1 and 6.0 pF at ss, in a third to a half
 * of the area that mim would take
 xcbp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 xcbp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06

@@ -23,6 +23,8 @@ vgbp2 gbp2 0 dc 0 ac 1
 xcbp2 rail gbp2 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 vgbp3 gbp3 0 dc 0 ac 1
 xcbp3 rail gbp3 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+vgm3 gm3 0 dc 0 ac 1
+xcm3 rail gm3 rail rail sky130_fd_pr__pfet_01v8 l=4 w=120 nf=6 ad=17.4 as=20.3 pd=121.74 ps=142.03
 
 * mp1 and mp2 with their drains held at n1 and n2
 vgp1 gp1 0 dc 0 ac 1
@@ -46,9 +48,9 @@ xcbnl gnl 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * nmos capacitors of lna_bias on vret1, vret2 and vyp
 vgr_1 gret1 0 dc 0 ac 1
-xcr1 0 gret1 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
+xcr1 0 gret1 0 0 sky130_fd_pr__nfet_01v8 l=4 w=3520 nf=176 ad=510.4 as=516.2 pd=3618.96 ps=3659.82
 vgr_2 gret2 0 dc 0 ac 1
-xcr2 0 gret2 0 0 sky130_fd_pr__nfet_01v8 l=4 w=1760 nf=88 ad=255.2 as=261 pd=1809.48 ps=1850.34
+xcr2 0 gret2 0 0 sky130_fd_pr__nfet_01v8 l=4 w=3520 nf=176 ad=510.4 as=516.2 pd=3618.96 ps=3659.82
 vgyp gyp 0 dc 0 ac 1
 xcyp 0 gyp 0 0 sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=245 ps=286
 
@@ -69,6 +71,7 @@ op
 let bias_bp1 = v(xdut.vbp1)
 let bias_bp2 = v(xdut.vbp2)
 let bias_bp3 = v(xdut.vbp3)
+let bias_bp3m = v(xdut.xbias.vbp3m)
 let bias_n1 = v(xdut.n1)
 let bias_n2 = v(xdut.n2)
 let bias_c1 = v(rfin) - v(xdut.vbp1)
@@ -86,6 +89,7 @@ echo "vsg_bp2_v = $&vsg_bp2_v"
 alter vgbp1 dc = $&bias_bp1
 alter vgbp2 dc = $&bias_bp2
 alter vgbp3 dc = $&bias_bp3
+alter vgm3 dc = $&bias_bp3m
 alter vgp1 dc = $&bias_bp1
 alter vdp1 dc = $&bias_n1
 alter vgp2 dc = $&bias_bp2
@@ -107,6 +111,7 @@ let w = 2 * pi * 1e6
 let c_cbp1_pf = abs(imag(i(vgbp1))) / w * 1e12
 let c_cbp2_pf = abs(imag(i(vgbp2))) / w * 1e12
 let c_cbp3_pf = abs(imag(i(vgbp3))) / w * 1e12
+let c_cm3_pf = abs(imag(i(vgm3))) / w * 1e12
 let c_mp1_gate_pf = abs(imag(i(vgp1))) / w * 1e12
 let c_mp2_gate_pf = abs(imag(i(vgp2))) / w * 1e12
 let c_cc1_pf = abs(imag(i(vgc1))) / w * 1e12
@@ -126,6 +131,7 @@ let corner_g2_mhz = 1 / (2 * pi * r_rg1_kohm * (c_cc2_pf + c_mp2_gate_pf)) * 1e3
 echo "c_cbp1_pf = $&c_cbp1_pf"
 echo "c_cbp2_pf = $&c_cbp2_pf"
 echo "c_cbp3_pf = $&c_cbp3_pf"
+echo "c_cm3_pf = $&c_cm3_pf"
 echo "c_mp1_gate_pf = $&c_mp1_gate_pf"
 echo "c_mp2_gate_pf = $&c_mp2_gate_pf"
 echo "c_cc1_pf = $&c_cc1_pf"

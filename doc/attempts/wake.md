@@ -48,3 +48,15 @@ The low range was rebuilt with its switches at the rails, which removed the vret
 With attempt 17 the tone at ss no longer overshoots when pre ends, and wake at ss is 149 ns against the 200 ns aimed at. The 1.6 dB overshoot and its 100 ns decay of the earlier revision are gone. The revision removed the range's shunts and the vret0 return, which charged through a replica's diode after pre, and they are the likely cause, but no run isolated one change. Attempts 18 to 20 gave nothing at ss and were reverted, so attempt 17 is the present design. With low_gain high the wake includes the low range's own settling after pre, about 65 ns at ss.
 
 On the drawn core the aim is missed. The sign-off run named in the README, with lna_core extracted, gives wake_ns of 133, 217 and 70 ns at tt, ss and ff and wake_low_ns of 139, 215 and 112 ns, all within the 250 ns row, with R2 of nine units (design review, row W3). The extracted core adds some 70 ns at ss to the schematic's 149 ns. No run has yet found which of the drawn core's nodes settles that slowly.
+
+## Fourth revision
+
+The stage currents were held against the supply by an error amplifier on each of vbp1, vbp2 and vbp3m, and the line boosts were made to end at a first threshold of the timer, so that the amplifiers settle the lines before pre ends (design review, rows U3 and Y1). Each attempt below was run with `signoff sim signoff/ibawave.toml wake --corner tt,ss,ff --schematic --samples 0` in a scratch copy of the project, wake_ns in the high range with pre's end in brackets, and at ss also on the extracted core with `signoff sim signoff/ibawave.toml wake --corner ss --samples 0`.
+
+| Attempt | Change | tt | ss | ff | ss, extracted |
+|---|---|---|---|---|---|
+| 21 | the amplifiers, boosts ended at the first threshold, sinks at one unit, 53 pF returns | 98 ns (96 ns) | 134 ns (133 ns) | 74 ns (70 ns) | 136 ns (134 ns) |
+| 22 | stage 1 at 1.03 and stage 2 at 0.97 of the unit, 106 pF returns with the eight-unit return boosts | 99 ns (96 ns) | 159 ns (133 ns) | 85 ns (71 ns) | 161 ns (133 ns), with stage 1 at 1.06 |
+| 23 | attempt 22 with 32-unit return boosts | 98 ns (96 ns) | 136 ns (134 ns) | 74 ns (71 ns) | not run |
+
+In attempt 21 the tail of the third revision is gone: at ss on the extracted core wake fell from 217 to 136 ns, and the tone is within 0.5 dB 2 ns after pre. The diode boosts had held vbp1 at a diode's level, not the awake one, so MP1 carried another current during pre, in stood some 30 mV from its awake level when the loop closed, and g1 took that step through cc1. With the amplifiers' levels in the last part of pre, in is within 16 to 32 mV of its level at pre's end on the schematic and no slow node is left that the tone can see (benches/review/wake_levels.sp). Attempt 22 doubled the returns' capacitors for S11 (design review, row Z3), and their eight-unit boosts then no longer charged them within pre at ss: vret2 was 0.5 V short 30 ns before pre ended, n2 held M3 off and MP3's current lifted y and in, so that the tone settled 26 ns after pre. Attempt 23 gives each return 32 units of boost and is the present design. With low_gain high it gives 103, 147 and 100 ns at tt, ss and ff on the schematic; its sign-off figures are in the README.
