@@ -42,6 +42,7 @@ layout-picture: gds
 
 review: venv
 	@for bench in op loop caps contributions wake_high; do signoff sim benches/review/review.toml $$bench --corner tt || exit 1; done
+	@for bench in stages wake_levels; do signoff sim benches/review/review.toml $$bench --corner tt,ss,ff || exit 1; done
 
 blocks: venv
 	@for corner in tt ss ff; do for bench in lna_ref_block lna_buffer_block lna_bias_levels; do signoff sim benches/review/review.toml $$bench --corner $$corner || exit 1; done; done
@@ -58,7 +59,7 @@ results: datasheet
 
 # a row missed at a crossing makes signoff sim exit non-zero; the table records it, so make carries on
 crossings: venv
-	-signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	-signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range loops --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md crossings build/signoff/crossings/spec/values.csv $(subst $(comma), ,$(CROSSINGS))
 
 # the two-tone record stays outside CI, because its transient takes about 6 minutes a corner; the model bench

@@ -18,6 +18,9 @@ from ibawave.worst import worst  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_RUN = "build/signoff/ibawave"
 DEFAULT_CONFIG = "signoff/ibawave.toml"
+DEFAULT_CROSSINGS = "build/signoff/crossings/spec/values.csv"
+CROSSINGS_CONFIG = "benches/crossings/crossings.toml"
+CURRENT_ROW = "idd_active"
 TONE_FREQUENCY = 500e6
 BAND = sparam.BAND
 CORNER_COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
@@ -90,8 +93,11 @@ def read_values(path, corners, specs=()):
     return values
 
 
-def corner_values(values):
-    return {row: found["corner"] for row, found in values.items() if found["corner"]}
+def corner_values(values, corners):
+    """Each row's values at the corners themselves, leaving out the places at a set supply or temperature."""
+    plain = {row: {where: value for where, value in found["corner"].items() if where in corners}
+             for row, found in values.items()}
+    return {row: found for row, found in plain.items() if found}
 
 
 def sense(spec):
@@ -187,6 +193,48 @@ def rows_table(config, values, extracted):
         typical, value, where = cells(found, spec)
         lines.append(f"| {label} | {limit(spec)} | {typical} | {value} | {where} | {source(spec, extracted)} |")
     return "\n".join(lines)
+
+
+def currents(path, places):
+    """The active supply current at each of the places that a values.csv holds it, whatever the corners
+    that its row is judged at."""
+    return {where: value for row, where, value in results.records(path) if row == CURRENT_ROW and where in places}
+
+
+def span(found, places, unit):
+    """Lowest and highest of the found values with their places, and the places that lack a value."""
+    lacking = [place for place in places if place not in found]
+    if not found:
+        return None, lacking
+    low, high = worst(found, "min"), worst(found, "max")
+    if len(found) == 1:
+        return f"is {number(low[1], unit)} at {low[0]}", lacking
+    return f"runs from {number(low[1], unit)} at {low[0]} to {number(high[1], unit)} at {high[0]}", lacking
+
+
+def current_sentences(spec, corners, found, values_label, crossings, crossing_found, crossings_label):
+    """The active supply current over the sign-off corners and over the crossings, each with the file that it is
+    read from. crossing_found is None when there is no crossings run."""
+    unit = spec.get("unit", "")
+    judged = joined(spec.get("corners", corners))
+    text = [f"The row {CURRENT_ROW} is judged at {judged} alone."]
+    figure, lacking = span(found, corners, unit)
+    subject = "it" if figure else "the active supply current"
+    if figure:
+        text.append(f"Over the sign-off corners the active supply current {figure}, read from {values_label}.")
+    if lacking:
+        text.append(f"{values_label} holds no active supply current at {joined(lacking)}.")
+    if crossing_found is None:
+        text.append(f"No crossings run was read, because {crossings_label} does not exist (`make crossings` "
+                    "writes it), so the current over the crossings is not given here.")
+        return " ".join(text)
+    figure, lacking = span(crossing_found, crossings, unit)
+    if figure:
+        text.append(f"Over the crossings of the specification's ranges {subject} {figure}, read from "
+                    f"{crossings_label}.")
+    if lacking:
+        text.append(f"{crossings_label} holds no active supply current at {joined(lacking)}.")
+    return " ".join(text)
 
 
 def goal_rows(goal):
@@ -537,7 +585,19 @@ def run_command(run, command, config_path):
     return f"signoff run {config_label}" + ("" if label == DEFAULT_RUN else f" --out {label}")
 
 
-def write(run, config_path, datasheet_path, plots, readme_path, pending_path, command=None):
+def crossing_currents(path, config_path, corners):
+    """The crossing corners and the active supply current at each that the crossings run holds, or None for the
+    current when that run's values.csv does not exist."""
+    crossings = [corner["name"] for corner in load_config(config_path)["corner"] if corner["name"] not in corners]
+    if not crossings:
+        raise ValueError(f"{config_path}: no corners besides the sign-off corners")
+    if not Path(path).is_file():
+        return crossings, None
+    return crossings, currents(path, crossings)
+
+
+def write(run, config_path, datasheet_path, plots, readme_path, pending_path, command=None,
+          crossings_path=ROOT / DEFAULT_CROSSINGS, crossings_config=ROOT / CROSSINGS_CONFIG):
     run = Path(run)
     if not run.is_dir():
         raise ValueError(f"no run folder at {run}")
@@ -553,8 +613,14 @@ def write(run, config_path, datasheet_path, plots, readme_path, pending_path, co
     readme = Path(readme_path)
     readme_text = readme.read_text()
     new_readme = results.replace_block(
-        readme_text, "results", readme_block(command, f"{label}/spec/values.csv", corner_values(values)))
+        readme_text, "results", readme_block(command, f"{label}/spec/values.csv", corner_values(values, corners)))
     steps = range_steps(run, corners)
+    specs = specs_by_name(config)
+    if CURRENT_ROW not in specs:
+        raise ValueError(f"{config_path}: no row {CURRENT_ROW}")
+    crossings, crossing_found = crossing_currents(crossings_path, crossings_config, corners)
+    current = current_sentences(specs[CURRENT_ROW], corners, currents(values_path, corners),
+                                f"{label}/spec/values.csv", crossings, crossing_found, run_label(crossings_path))
 
     plots = Path(plots)
     plots.mkdir(parents=True, exist_ok=True)
@@ -564,13 +630,13 @@ def write(run, config_path, datasheet_path, plots, readme_path, pending_path, co
     name = Path(config_path).stem
     configured_benches = {bench["name"] for bench in config["bench"]}
     text = document(config, values, status, pending, name, extracted, command, label, readme_text, plots,
-                    configured_benches, Path(datasheet_path).parent, steps, tilt_sentence(run, steps))
+                    configured_benches, Path(datasheet_path).parent, steps, tilt_sentence(run, steps), current)
     Path(datasheet_path).write_text(text)
     readme.write_text(new_readme)
 
 
 def document(config, values, status, pending, name, extracted, command, label, readme_text, plots,
-             configured_benches, folder, steps, tilt=""):
+             configured_benches, folder, steps, tilt="", current=""):
     corners = config["corner"]
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
@@ -634,6 +700,8 @@ def document(config, values, status, pending, name, extracted, command, label, r
         rows_table(config, values, extracted),
         "",
     ]
+    if current:
+        lines += [current, ""]
     for goal in config["goal"]:
         lines += [goal_sentence(goal, config, values), ""]
     missing = uncovered(config, values, status, configured_benches)
@@ -678,10 +746,13 @@ def main(arguments=None):
     parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--crossings", default=str(ROOT / DEFAULT_CROSSINGS),
+                        help="the crossings run's values.csv, for the active current over the crossings")
+    parser.add_argument("--crossings-config", default=str(ROOT / CROSSINGS_CONFIG))
     arguments = parser.parse_args(arguments)
     try:
         write(arguments.run, arguments.config, arguments.datasheet, arguments.plots, arguments.readme,
-              arguments.pending, arguments.command)
+              arguments.pending, arguments.command, arguments.crossings, arguments.crossings_config)
     except (OSError, ValueError) as error:
         print(f"ibawave.datasheet: {error}", file=sys.stderr)
         return 1

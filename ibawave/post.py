@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from ibawave import compression, noise, sparam, tone, twotone
+from ibawave import compression, loops, noise, sparam, tone, twotone
 from ibawave import from_file, low_range
 
 FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"],
@@ -12,7 +12,7 @@ FILES = {"sparam": ["sparam.s2p"], "noise": ["noise.txt"],
          "compression": ["compression_high.txt", "compression_low.txt"],
          "compression_low": ["compression_low.txt"],
          "range": ["range_high.s2p", "range_low.s2p", "range_noise.txt", "range.txt"],
-         "twotone": ["twotone.txt"]}
+         "twotone": ["twotone.txt"], "loops": ["loops_high.txt", "loops_low.txt"]}
 RENAMED = {
     "rewake": {"wake_ns": "rewake_ns", "tone_gain_db": "rewake_gain_db"},
     "upset": {"wake_ns": "upset_recover_ns", "tone_gain_db": "upset_gain_db"},
@@ -32,6 +32,8 @@ def measure(bench, paths):
         return compression.low_figures(*paths, TONE_FREQUENCY)
     if bench == "range":
         return low_range.figures(*paths, TONE_FREQUENCY)
+    if bench == "loops":
+        return loops.figures(*paths)
     path = paths[0]
     if bench == "sparam":
         return sparam.figures(sparam.read(path))

@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -29,8 +30,52 @@ ROWS = [
     ("ref_start", "Reference start from zero current", "max", "ns"),
     ("model_agree", "Model S21 at 500 MHz against the transistors, size of the error", "max", "dB"),
     ("iip3", "IIP3 from the model, tones at 500 and 510 MHz", "min", "dBm"),
+    ("loop1_overshoot", "Overshoot of vbp1's loop, high range", "max", "%"),
+    ("loop2_overshoot", "Overshoot of vbp2's loop, high range", "max", "%"),
+    ("loop3_overshoot", "Overshoot of vbp3m's loop, high range", "max", "%"),
+    ("loop1_low_overshoot", "Overshoot of vbp1's loop, low range", "max", "%"),
+    ("loop2_low_overshoot", "Overshoot of vbp2's loop, low range", "max", "%"),
+    ("loop3_low_overshoot", "Overshoot of vbp3m's loop, low range", "max", "%"),
+]
+SUPPLY_ROWS = [
+    ("s21_band_supply", "S21, 100 to 900 MHz, high range, over supply and temperature", "min", "dB"),
+    ("s11_band_supply", "S11, 100 to 900 MHz, high range, over supply and temperature", "max", "dB"),
+    ("stab_k_supply", "Rollett K, over supply and temperature", "min", ""),
+    ("stab_delta_supply", "abs(Delta), over supply and temperature", "max", ""),
+    ("nf_band_supply", "Noise figure, 200 to 900 MHz, over supply and temperature", "max", "dB"),
+    ("range_step_supply", "S21 step at 500 MHz, over supply and temperature", "min", "dB"),
+    ("range_step_min_supply", "Smallest range step, over supply and temperature", "min", "dB"),
+    ("range_step_max_supply", "Largest range step, over supply and temperature", "max", "dB"),
+    ("range_s11_supply", "S11, low range, over supply and temperature", "max", "dB"),
+    ("range_k_supply", "Rollett K, low range, over supply and temperature", "min", ""),
+    ("range_delta_supply", "abs(Delta), low range, over supply and temperature", "max", ""),
+    ("range_switch_supply", "Tone settled after a low_gain edge, over supply and temperature", "max", "ns"),
+    ("p1db_low_supply", "Input P1dB at 500 MHz, low range, over supply and temperature", "min", "dBm"),
 ]
 CORNERS = ("tt", "ss", "ff")
+POINT = re.compile(r"^(\w+)((?: \w+=\S+)+)$")
+
+# the plan's worst-corner budgets as lowest and highest (ibawave architecture, Budgets). a row over supply and
+# temperature is given the budget of its row at the corner
+BUDGETS = {
+    "s21_band": (14, None),
+    "s11_band": (None, -10),
+    "stab_k": (2, None),
+    "stab_delta": (None, 0.5),
+    "nf_band": (None, 4.6),
+    "wake": (None, 200),
+    "p1db": (-25, None),
+    "p1db_low": (-15, None),
+    "range_step": (10, 14),
+    "range_step_min": (10, None),
+    "range_step_max": (None, 14),
+    "range_s11": (None, -10),
+    "range_k": (2, None),
+    "range_delta": (None, 0.5),
+}
+BUDGETS.update({f"{row}_supply": BUDGETS[row] for row in (
+    "s21_band", "s11_band", "stab_k", "stab_delta", "nf_band", "range_step", "range_step_min", "range_step_max",
+    "range_s11", "range_k", "range_delta", "p1db_low")})
 
 
 def records(path):
@@ -60,6 +105,36 @@ def read(path, corners=CORNERS):
     return values
 
 
+def read_points(path, corners):
+    """Values of each row at each named corner, keyed by the at point, which is "" at the corner itself.
+
+    Mismatch samples and statistics are left out, as are places of other corners.
+    """
+    values = {}
+    for row, where, value in records(path):
+        if where in corners:
+            corner, point = where, ""
+        elif (match := POINT.match(where)) and match.group(1) in corners:
+            corner, point = match.group(1), match.group(2).strip()
+        else:
+            continue
+        values.setdefault(row, {}).setdefault(corner, {})[point] = value
+    return values
+
+
+def budget(row, unit):
+    if row not in BUDGETS:
+        return ""
+    low, high = BUDGETS[row]
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g} {unit}"
+    elif low is not None:
+        text = f"at least {low:g} {unit}"
+    else:
+        text = f"at most {high:g} {unit}"
+    return text.strip()
+
+
 def table(values):
     lines = ["| Figure | tt | Worst corner |", "|---|---|---|"]
     for row, label, sense, unit in ROWS:
@@ -73,16 +148,28 @@ def table(values):
     return "\n".join(lines)
 
 
-def columns(values, corners):
-    """One column for each named corner, for runs outside the sign-off corners; rows with no value at any of them are left out."""
-    lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
-    for row, label, _, unit in ROWS:
-        found = values.get(row, {})
-        if not found:
+def columns(points, corners):
+    """One column for each named corner, for runs outside the sign-off corners, with the plan's budget beside
+    each figure that it budgets; rows with no value at any of them are left out.
+
+    A row of ROWS is read at the corner itself and a row of SUPPLY_ROWS at its at points alone, where each
+    cell gives the worst point.
+    """
+    lines = ["| Figure | Budget | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    over = {row for row, _, _, _ in SUPPLY_ROWS}
+    for row, label, sense, unit in ROWS + SUPPLY_ROWS:
+        cells = []
+        for corner in corners:
+            places = {point: value for point, value in points.get(row, {}).get(corner, {}).items()
+                      if bool(point) == (row in over)}
+            if not places:
+                cells.append("not measured")
+                continue
+            point, value = worst(places, sense)
+            cells.append(f"{value:.3g} {unit}".strip() + (f" ({point})" if point else ""))
+        if all(cell == "not measured" for cell in cells):
             continue
-        cells = [f"{found[corner]:.3g} {unit}".strip() if corner in found else "not measured"
-                 for corner in corners]
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        lines.append(f"| {label} | {budget(row, unit)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -107,7 +194,7 @@ def main(arguments=None):
         return 2
     path, corners = Path(arguments[0]), tuple(arguments[1:])
     try:
-        block = columns(read(path, corners), corners) if corners else table(read(path))
+        block = columns(read_points(path, corners), corners) if corners else table(read(path))
         if target is None:
             print(block)
         else:

@@ -271,7 +271,7 @@ def test_run_without_report_needs_its_command(tmp_path):
 def test_readme_block_is_the_results_table(tmp_path):
     path = write(tmp_path, "s21_band,tt,15.4,dB,schematic\ns21_band,ss,14.5,dB,schematic\n")
     block = datasheet.readme_block("signoff run signoff/ibawave.toml", "build/signoff/ibawave/spec/values.csv",
-                                   datasheet.corner_values(datasheet.read_values(path, CORNERS)))
+                                   datasheet.corner_values(datasheet.read_values(path, CORNERS), CORNERS))
     assert block.startswith("From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):\n\n")
     assert "| S21, 100 to 900 MHz, high range | 15.4 dB | 14.5 dB (ss) |" in block
 
@@ -292,3 +292,84 @@ def test_band_edges_read_the_low_range(tmp_path):
 def test_band_edges_of_a_missing_file_fail(tmp_path):
     with pytest.raises((OSError, ValueError)):
         datasheet.band_edges(tmp_path, "tt")
+
+
+CROSSINGS = ["ss_cold_low_passives", "ff_hot_low_supply", "ff_hot_high_passives", "ss_cold_high_supply"]
+
+
+def sentences(found, crossing_found):
+    return datasheet.current_sentences(SPECS["idd_active"], CORNERS, found, "run/spec/values.csv", CROSSINGS,
+                                       crossing_found, "crossings/spec/values.csv")
+
+
+def test_current_over_the_corners_in_both_orders(tmp_path):
+    forward = datasheet.currents(write(tmp_path, "idd_active,tt,11.9,mA,schematic\nidd_active,ss,8.86,mA,schematic\n"
+                                                 "idd_active,ff,15.8,mA,schematic\nidd_low,ff,11.8,mA,schematic\n"),
+                                 CORNERS)
+    assert forward == {"tt": 11.9, "ss": 8.86, "ff": 15.8}
+    assert "runs from 8.86 mA at ss to 15.8 mA at ff, read from run/spec/values.csv." in sentences(forward, {})
+
+    backward = datasheet.currents(write(tmp_path, "idd_active,ff,8.86,mA,schematic\nidd_active,ss,15.8,mA,schematic\n"
+                                                  "idd_active,tt,11.9,mA,schematic\n"), CORNERS)
+    assert "runs from 8.86 mA at ff to 15.8 mA at ss, read from run/spec/values.csv." in sentences(backward, {})
+
+
+def test_current_over_the_crossings_in_both_orders(tmp_path):
+    (tmp_path / "crossings").mkdir()
+    path = write(tmp_path / "crossings", "idd_active,ss_cold_low_passives,10.7,mA,schematic\n"
+                                         "idd_active,ff_hot_low_supply,13.9,mA,schematic\n"
+                                         "idd_active,ff_hot_high_passives,11.9,mA,schematic\n"
+                                         "idd_active,ss_cold_high_supply,8.63,mA,schematic\n"
+                                         "idd_active,tt,20.0,mA,schematic\n")
+    crossings, found = datasheet.crossing_currents(path, datasheet.ROOT / datasheet.CROSSINGS_CONFIG, CORNERS)
+    assert crossings == CROSSINGS
+    text = sentences({"tt": 11.9}, found)
+    assert ("it runs from 8.63 mA at ss_cold_high_supply to 13.9 mA at ff_hot_low_supply, read from "
+            "crossings/spec/values.csv.") in text
+    assert "holds no active supply current at ss and ff." in text
+
+    backward = {"ss_cold_low_passives": 13.9, "ff_hot_low_supply": 10.7, "ff_hot_high_passives": 8.63,
+                "ss_cold_high_supply": 11.9}
+    assert "from 8.63 mA at ff_hot_high_passives to 13.9 mA at ss_cold_low_passives" in sentences({}, backward)
+
+
+def test_missing_crossings_run_is_said_and_does_not_stop(tmp_path):
+    crossings, found = datasheet.crossing_currents(tmp_path / "absent.csv", datasheet.ROOT / datasheet.CROSSINGS_CONFIG,
+                                                   CORNERS)
+    assert crossings == CROSSINGS and found is None
+    text = sentences({"tt": 11.9, "ss": 8.86, "ff": 15.8}, found)
+    assert "No crossings run was read, because crossings/spec/values.csv does not exist" in text
+    assert "runs from 8.86 mA at ss to 15.8 mA at ff" in text
+
+
+def test_missing_current_is_named(tmp_path):
+    found = datasheet.currents(write(tmp_path, "idd_off,ff,1.3,uA,schematic\n"), CROSSINGS)
+    text = sentences({"tt": 11.9}, found)
+    assert "is 11.9 mA at tt, read from run/spec/values.csv. run/spec/values.csv holds no active supply current at " \
+           "ss and ff." in text
+    assert ("crossings/spec/values.csv holds no active supply current at ss_cold_low_passives, ff_hot_low_supply, "
+            "ff_hot_high_passives and ss_cold_high_supply.") in text
+
+
+def test_garbled_crossings_run_fails(tmp_path):
+    path = write(tmp_path, "idd_active,ff_hot_low_supply,thirteen,mA,schematic\n")
+    with pytest.raises(ValueError):
+        datasheet.crossing_currents(path, datasheet.ROOT / datasheet.CROSSINGS_CONFIG, CORNERS)
+
+
+def test_rows_over_supply_are_kept_apart_from_their_plain_rows(tmp_path):
+    values = datasheet.read_values(write(tmp_path, (
+        "s11_band,tt,-14.6,dB,schematic\ns11_band,ss,-11.2,dB,schematic\ns11_band,ff,-18.6,dB,schematic\n"
+        "s11_band_supply,tt temp=-40 vdd=1.98,-10.8,dB,schematic\n"
+        "s11_band_supply,ss temp=-40 vdd=1.98,-9.77,dB,schematic\n"
+        "s11_band_supply,ff temp=85 vdd=1.62,-15.2,dB,schematic\n")), CORNERS, CONFIG["spec"])
+    text = datasheet.rows_table(CONFIG, values, EXTRACTED)
+    assert "| -14.6 dB | -11.2 dB | ss |" in line_of(text, "s11_band")
+    assert "|  | -9.77 dB | ss temp=-40 vdd=1.98 |" in line_of(text, "s11_band_supply")
+    assert datasheet.corner_values(values, CORNERS) == {"s11_band": {"tt": -14.6, "ss": -11.2, "ff": -18.6}}
+
+
+def test_loop_rows_are_printed_like_any_other(tmp_path):
+    text = table(tmp_path, "loop1_overshoot,tt,4.2,%,schematic\nloop1_overshoot,ss,11.5,%,schematic\n"
+                           "loop1_overshoot,ff,7.0,%,schematic\n", {"loops": frozenset({"lna_core"})})
+    assert line_of(text, "loop1_overshoot").endswith("| at most 20 % | 4.2 % | 11.5 % | ss | extracted |")

@@ -1,6 +1,6 @@
 # ibawave
 
-ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as hard IP on SKY130 for the sensing path of a cognitive-radio receiver. It runs from 1.8 V and is woken by its en pin for short bursts. A three-stage common-source core with resistive shunt feedback matches 50 ohm without inductors. Every stage is biased from a constant-gm beta multiplier whose resistor is made of the same res_high_po unit as the loads, so each stage gain is a ratio of like resistors rather than a product of process and temperature. A second gain range, about 12 dB lower for strong-signal bands, is selected by the low_gain pin. It switches most of the first stage off at its sources and an active termination on at the input, with every switch at a rail.
+ibawave is an inductorless low-noise amplifier for 100 to 900 MHz, delivered as hard IP on SKY130 for the sensing path of a cognitive-radio receiver. It runs from 1.8 V and is woken by its en pin for short bursts. A three-stage common-source core with resistive shunt feedback matches 50 ohm without inductors. Every stage is biased from a constant-gm beta multiplier whose resistor is made of the same res_high_po unit as the loads, so each stage gain is a ratio of like resistors rather than a product of process and temperature. Error amplifiers hold the drains of the PMOS masters at the levels of their slaves' drains, so the stage currents hold as the supply moves. A second gain range, about 12 dB lower for strong-signal bands, is selected by the low_gain pin. It switches most of the first stage off at its sources and an active termination on at the input, with every switch at a rail.
 
 ```
   en, low_gain --> lna_bias: enable buffer, pre timer, mirrors, replicas, range select, switches
@@ -85,7 +85,7 @@ The logic levels leave 0.2 V beyond the switching points of the two inputs, whic
 | lna_range | cir/lna_range.spice | the low range's active termination at in: a diode of NMOS units fed by PMOS units of MP1's shape, each switched at a rail |
 | lna_buffer | cir/lna_buffer.spice | NMOS source follower in an isolated p-well, sink driven in antiphase from n2, sleep divider |
 | lna_ref | cir/lna_ref.spice | cascoded constant-gm beta multiplier with start-up |
-| lna_bias | cir/lna_bias.spice | enable buffer, pre pulse timer, mirrors, line filter, return and y replicas with their pre boosts, range select, power-down switches |
+| lna_bias | cir/lna_bias.spice | enable buffer, pre pulse timer, PMOS masters held by error amplifiers, line filter, return and y replicas with their pre boosts, range select, power-down switches |
 | ibawave | cir/ibawave.spice | the five blocks wired to the pins |
 
 The netlists are hand-written, with the reason for each size beside the device. lna_core is drawn by a klayout.db script; its floorplan, matching and extracted wiring are in doc/lna_core.md. doc/ holds a note on each block, the design review table, the record of design failures and the attempts on rows that took several.
@@ -100,7 +100,7 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make gds` | draws the core into build/gds/lna_core.gds with layout/lna_core.py |
 | `make check` | runs the measurement tests with pytest, draws the core, then runs `signoff run` on every configuration in signoff/ |
 | `make layout-picture` | draws the core and writes its picture, doc/plots/lna_core_layout.png, with layout/picture.py |
-| `make review` | prints the design review's figures at tt: operating point, in-to-y gain and lag, capacitors at their bias, noise contributions, wake from a forced high state |
+| `make review` | prints the design review's figures at tt, which are the operating point, the in-to-y gain and lag, the capacitors at their bias, the noise contributions and the wake from a forced high state, and at tt, ss and ff each stage current and the supply current at 1.62 and 1.98 V, and how far g1, g2, in, y and the bias lines sit from their awake levels when pre ends and 50 and 100 ns later |
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff, and the switching points of en and low_gain in lna_bias |
 | `make datasheet` | writes doc/datasheet.md, its plots in doc/plots/ and the first results table above from the last `make check` run (RUN and RUN_COMMAND name another) |
 | `make results` | does what `make datasheet` does, then writes the low range's table above after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
@@ -128,6 +128,7 @@ In a fresh clone `make venv` must come first, because the benches' posts run in 
 | compression_low | benches/compression_low.sp | ip1db_low_dbm alone, for the low range's rows over supply and temperature at half the compression bench's time |
 | range | benches/range.sp | range_step_db, the fall of S21 at 500 MHz from the high range to the low, the fall at 100 and 900 MHz and its smallest and largest from 100 to 900 MHz (range_step_100m_db, range_step_900m_db, range_step_min_db, range_step_max_db), and in the low range range_s21_db, range_s11_max_db, range_k_min, range_delta_max, range_nf_max_db and range_switch_ns, the slower settling of a -30 dBm tone after low_gain rises or falls |
 | twotone | benches/twotone.sp | iip3_dbm, the input third-order intercept of two tones at 500 and 510 MHz in the high range, with iip3_spread_db and im3_slope across the levels, im3_dbc at the top level (im3_tone_dbm), twotone_gain_db and floor_dbc; outside CI, in benches/twotone/twotone.toml |
+| loops | benches/loops.sp | loop1_overshoot_pct, loop2_overshoot_pct and loop3_overshoot_pct, the overshoot of vbp1, vbp2 and vbp3m past their final values in percent of the step, after a small current step into the drain of the master that each error amplifier holds, and loop1_low_overshoot_pct, loop2_low_overshoot_pct and loop3_low_overshoot_pct the same in the low range |
 
 signoff/lna_core.toml holds the drawn core alone, with Magic's and KLayout's DRC, netgen's LVS against cir/lna_core.spice, extraction of capacitance only, the core's area, and one row from the core bench. That bench holds lna_core among its bias, termination and buffer as transistors, in the high range, fed through 100 pF from a 50 ohm source. Its row, core_gain, asks of the gain from in to y what an S21 of 14 dB at every corner needs (ibawave architecture, Gain and match) once the buffer's loss from y into 50 ohm is added, and gives its reason in the configuration.
 
