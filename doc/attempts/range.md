@@ -43,3 +43,5 @@ At the crossings of the specification's ranges (doc/crossings.md) the step sprea
 | 16 | attempt 12 with 11 unit pairs kept and an extension of 4 | 13.31 dB | 9.49 dB | 3.82 dB |
 
 Attempt 12 is the present design. Each further kept pair lowers both ends, the largest step by about 0.2 dB more than the smallest, while the extension moves both ends by nearly the same amount. A smaller extension only brings the smallest step back up, and attempts 15 and 16 narrow the span by up to 0.5 dB. Attempt 16 alone brings the span under the window's 4 dB, but its smallest step falls below 10 dB, and the drawn core adds about 0.6 dB to the span on the schematic's: the extracted crossings run before attempt 12 gave 15.41 and 10.50 dB against the base's 14.87 and 10.56 dB. The two smaller extensions also cost P1dB in the low range, -14.00 dBm in attempt 15 and -14.34 dBm in attempt 16 at worst at ss over the supply and temperature range, against -15 dBm. No change to the split of stage 1 alone holds the step inside the window at every crossing while the stage currents move with the supply, so the row stays on signoff/pending until they are held (ibawave architecture, DC design).
+
+With the stage currents held against the supply (design review, row U3), make crossings on the extracted core gives a largest step of 15.43 dB at ss with low passives, 85 C and 1.62 V and a smallest of 10.7 dB at -40 C and 1.98 V with high passives, a span of 4.7 dB (doc/crossings.md). The span at the crossings comes from the process and the passives against the temperature, which the error amplifiers do not hold, so no attempt was made on this revision and the row stays on signoff/pending with attempt 16's span as its best figure.
