@@ -261,7 +261,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - U3
      - The stage currents move some 20 % across the supply range, because the PMOS sources see a drain-source voltage that follows vdd.
      - serious
-     - No master is a diode. An error amplifier holds each master's drain at its slaves' level, on vbp1, vbp2 and vbp3m (Z1), and the stage currents now move by at most 4.6 % between 1.62 and 1.98 V at tt, ss and ff (the level-shift sink at ff; stage 1 2.3 to 3.1 %, stage 2 0.8 to 1.2 %, M3 2.4 to 3.1 %), from benches/review/stages.sp on the schematic.
+     - No master is a diode. An error amplifier holds each master's drain at its slaves' level, on vbp1, vbp2 and vbp3m (Z1), and the stage currents now move by at most 4.6 % between 1.62 and 1.98 V at tt, ss and ff (the level-shift sink at ff; stage 1 2.3 to 3.0 %, stage 2 0.8 to 1.2 %, M3 2.3 to 3.0 %), from benches/review/stages.sp on the schematic.
      - review bench stages; own rows s21_band_supply, s11_band_supply, nf_band_supply, stab_k_supply and stab_delta_supply
    * - U4
      - The sparam, upset and compression benches reached their operating point only through ngspice's transient fallback, and after the low range was rebuilt the range and compression_low benches still did at -40 C.
@@ -346,7 +346,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - X1
      - Wake at ss was 217 ns on the extracted core, set by a tail near 150 ns after pre: in stepped by some 30 mV when pre ended, cc1 carried the step onto g1, and g1 returned through rg1 with cc1 multiplied by the loop.
      - moderate
-     - in stepped because the diode boosts held vbp1 at a diode's level through pre, not at the awake level, so MP1 and M1's diode carried another current than awake. The boosts now end at a first threshold of the timer, and the error amplifiers bring the lines to their awake levels before pre ends (Y1). rg1 is unchanged, at no cost in noise or in the band's low edge. A scratch run of the wake bench at ss on the extracted core gave 136 ns, 2 ns after pre, against 217 ns. At pre's end in is still 16 to 32 mV from its awake level, and 7 to 13 mV 50 ns later, but the tone is within 0.5 dB.
+     - in stepped because the diode boosts held vbp1 at a diode's level through pre, not at the awake level, so MP1 and M1's diode carried another current than awake. The boosts now end at a first threshold of the timer, and the error amplifiers bring the lines to their awake levels before pre ends (Y1). rg1 is unchanged, at no cost in noise or in the band's low edge. A scratch run of the wake bench at ss on the extracted core gave 136 ns, 2 ns after pre, against 217 ns. In benches/review/wake_levels.sp on the schematic, in stands 5.4, 0.6 and 20.3 mV from its awake level at pre's end at tt, ss and ff, and g1 3.1, 0.1 and 10.7 mV; 50 ns later in is within 11 mV and g1 within 8.5 mV, and the tone is within 0.5 dB.
      - wake and rewake rows in both ranges; benches/review/wake_levels.sp; doc/attempts/wake.md, attempt 21
    * - X2
      - The band is not flat, and the gain peaks below it.
@@ -366,7 +366,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - Y1
      - An amplifier on vbp1 cannot pull the line off a diode boost that holds it some 25 mV from the awake level, so g1 would still carry a step into the loop after pre.
      - serious
-     - boost falls at a skewed inverter on the timer, at about a third of the supply, 15 to 23 ns before pre ends. vbp1 is within 3 mV of its awake level at pre's end at tt and ss and 8 mV at ff, and within 1.2 mV 50 ns later. Each amplifier's loop is an own row at every corner in both ranges: the overshoot of its line after a 1 uA step into its master's drain, at most 20 %. On the extracted core vbp1 and vbp2 overshoot by under 0.3 % and vbp3m by 8.8 to 11.3 % (signoff sim of the bench loops at tt, ss and ff). vbp3m's slow tail, vbp3 filling through the filter, rises behind its fast peak, so against the line's level 40 ns after the step the fast loop overshoots 11.9 to 14.5 %. A scratch AC run that took each loop's gain from its closed-loop response to the injected current gave crossings of 31 to 35 MHz at 78 to 88 degrees of phase margin for vbp1, 9 to 11 MHz at about 94 degrees for vbp2 and 33 to 48 MHz at 54 to 56 degrees for vbp3m.
+     - boost falls at a skewed inverter on the timer, at about a third of the supply, 16 to 22 ns before pre ends. vbp1 is within 3 mV of its awake level at pre's end at tt and ss and 11 mV at ff, and within 1 mV 50 ns later (benches/review/wake_levels.sp on the schematic). Each amplifier's loop is an own row at every corner in both ranges: the overshoot of its line after a 1 uA step into its master's drain, at most 20 %. On the extracted core vbp1 and vbp2 overshoot by under 0.3 % and vbp3m by 8.8 to 11.3 % (signoff sim of the bench loops at tt, ss and ff). vbp3m's slow tail, vbp3 filling through the filter, rises behind its fast peak, so against the line's level 40 ns after the step the fast loop overshoots 11.9 to 14.5 %. A scratch AC run that took each loop's gain from its closed-loop response to the injected current gave crossings of 31 to 35 MHz at 78 to 88 degrees of phase margin for vbp1, 9 to 11 MHz at about 94 degrees for vbp2 and 33 to 48 MHz at 54 to 56 degrees for vbp3m.
      - benches/review/wake_levels.sp; bench loops (rows loop*_overshoot)
    * - Y2
      - The time budget for every block extracted is not credible as written.
@@ -391,7 +391,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - Z1
      - A long MP3 (L = 0.5 um in units of 16 um) on a diode master left MP3 and the level-shift sink moving 9 to 10 % between 1.62 and 1.98 V at tt, ss and ff on the schematic, because the master's own NMOS sink sees vdd less the master's VSG.
      - serious
-     - vbp3m gets an amplifier of its own, at an eighth of a unit current, and MP3 stays at L = 0.18 um, so the drawn core is unchanged. MP3 moves 2.6 to 3.5 %. The line has no bypass ahead of the filter, so a PMOS capacitor of 2.8 pF at tt on vbp3m is the loop's dominant pole, and four diode units boost it during the first part of pre.
+     - vbp3m gets an amplifier of its own, at an eighth of a unit current, and MP3 stays at L = 0.18 um, so the drawn core is unchanged. MP3 moves 2.5 to 3.4 %. The line has no bypass ahead of the filter, so a PMOS capacitor of 2.8 pF at tt on vbp3m is the loop's dominant pole, and four diode units boost it during the first part of pre.
      - review bench stages; bench loops (rows loop3_overshoot, loop3_low_overshoot)
    * - Z2
      - With vret1 and vret2 as the targets, fed from vbp2 and tied to n1 and n2 through R1 and R2, the operating point found second states: at 1.62 V vbp2 at vdd and n2 at vss at tt, ss and ff, and, with bleeds of under 1 uA from each line, at ff and 1.62 V a state with n1 at 1.35 V and M1 at 24 mA.
