@@ -59,4 +59,4 @@ The stage currents were held against the supply by an error amplifier on each of
 | 22 | stage 1 at 1.03 and stage 2 at 0.97 of the unit, 106 pF returns with the eight-unit return boosts | 99 ns (96 ns) | 159 ns (133 ns) | 85 ns (71 ns) | 161 ns (133 ns), with stage 1 at 1.06 |
 | 23 | attempt 22 with 32-unit return boosts | 98 ns (96 ns) | 136 ns (134 ns) | 74 ns (71 ns) | not run |
 
-In attempt 21 the tail of the third revision is gone: at ss on the extracted core wake fell from 217 to 136 ns, and the tone is within 0.5 dB 2 ns after pre. The diode boosts had held vbp1 at a diode's level, not the awake one, so MP1 carried another current during pre, in stood some 30 mV from its awake level when the loop closed, and g1 took that step through cc1. With the amplifiers' levels in the last part of pre, in is within 0.6 mV of its level at pre's end at ss and 5.4 and 20 mV at tt and ff on the schematic and no slow node is left that the tone can see (benches/review/wake_levels.sp). Attempt 22 doubled the returns' capacitors for S11 (design review, row Z3), and their eight-unit boosts then no longer charged them within pre at ss: vret2 was 0.5 V short 30 ns before pre ended, n2 held M3 off and MP3's current lifted y and in, so that the tone settled 26 ns after pre. Attempt 23 gives each return 32 units of boost and is the present design. With low_gain high it gives 103, 147 and 100 ns at tt, ss and ff on the schematic; its sign-off figures are in the README.
+In attempt 21 the tail of the third revision is gone: at ss on the extracted core wake fell from 217 to 136 ns, and the tone is within 0.5 dB 2 ns after pre. The diode boosts had held vbp1 at a diode's level, not the awake one, so MP1 carried another current during pre, in stood some 30 mV from its awake level when the loop closed, and g1 took that step through cc1. With the amplifiers' levels in the last part of pre, in of the present design is within 0.6 mV of its level at pre's end at ss and 5.4 and 20 mV at tt and ff on the schematic and no slow node is left that the tone can see (benches/review/wake_levels.sp). Attempt 22 doubled the returns' capacitors for S11 (design review, row Z3), and their eight-unit boosts then no longer charged them within pre at ss: vret2 was 0.5 V short 30 ns before pre ended, n2 held M3 off and MP3's current lifted y and in, so that the tone settled 26 ns after pre. Attempt 23 gives each return 32 units of boost and is the present design. With low_gain high it gives 103, 147 and 100 ns at tt, ss and ff on the schematic; its sign-off figures are in the README.
