@@ -3,14 +3,15 @@
 * gain devices
 * an nmos unit is one 2 um finger at l 0.15 um carrying one unit current, the reference's own device,
 * so its gm tracks 1/rb. a pmos unit carries one unit current in the finger shape of its line's master.
-* a master unit carries iref, 76 uA at tt. the core's units carry 66 to 76 uA, because their vds
-* differs from their masters' and stage 1's steered units lose some vsg across their source switch.
+* a master unit carries iref, 76 uA at tt. the core's units carry 71 to 80 uA, because the masters of
+* vbp1 and vbp2 run at 1.03 and 0.97 of a unit and stage 1's steered units lose some vsg across their
+* source switch.
 
 * stage 1
-* 74 unit pairs, 5.2 mA at tt, set by the noise figure. mp1's units are 16 um: at m1's current they
+* 74 unit pairs, 5.5 mA at tt, set by the noise figure. mp1's units are 16 um: at m1's current they
 * give more gm than m1 at about a third of its drain noise. the low range keeps 9 pairs and switches
 * the other 65 off at their sources, so no dc level moves and no switch channel sits at mid-rail.
-* the high range's 6 mV across xsw1p holds a steered unit at 70 uA against a kept unit's 76 uA.
+* the high range's 6 mV across xsw1p holds a steered unit at 73 uA against a kept unit's 80 uA.
 xm1k n1 in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xmp1k n1 g1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
 xm1s n1 in s1n vss sky130_fd_pr__nfet_01v8 l=0.15 w=130 nf=65 ad=19.14 as=19.14 pd=151.14 ps=151.14
@@ -34,7 +35,7 @@ xr1k n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr1l n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 2
-xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.2 mA at tt
+xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.35 mA at tt
 xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um, ac-coupled to n1 like mp1, so stage 2 is push-pull: it doubles the gm for the current and halves each device's share of the swing
 xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF at tt and 1.1 pF at ss, against 0.09 pF of mp2 gate
 xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kohm at tt, a corner near 13 MHz with cc2 and mp2's gate
@@ -49,7 +50,7 @@ xr2h n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2i n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 3
-xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ fourteen 2 um fingers at l 0.5 um: the low gm per current lowers the noise at y, and 0.95 mA at tt carries the source current at -25 dBm
+xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ fourteen 2 um fingers at l 0.5 um: the low gm per current lowers the noise at y, and 1.0 mA at tt carries the source current at -25 dBm
 xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units of 4 um, fourteen for m3 and six for the level shift
 
 * stage 3 extension

@@ -356,7 +356,7 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - X3
      - The fresh-clone CI takes about an hour.
      - moderate
-     - The new rows are AC runs at the supply and temperature points and one short transient (bench loops). The CI time is given in the README.
+     - The new rows are AC runs at the supply and temperature points and one short transient (bench loops). The fresh-clone CI of this revision took 78 minutes, over its 70 minutes, of which the rows took 67; the low range's compression at its twelve supply and temperature points took about 12 minutes a point. Why the run grew from 59 minutes was not looked into. Not mended in this revision; listed in signoff/pending.
      - fresh-clone .ci/run time in the README
    * - X4
      - The active supply current was given at tt alone.

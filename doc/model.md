@@ -44,22 +44,22 @@ From `signoff run signoff/ibawave.toml` (the model bench's command.log at each c
 <!-- model -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| S21 at 500 MHz, whole chain on transistors | 16.9 dB | 16.5 dB | 16.8 dB |
-| S21 at 500 MHz, model | 16.8 dB | 16.3 dB | 16.7 dB |
-| Size of the model's error | 0.144 dB | 0.143 dB | 0.145 dB |
-| S11 at 500 MHz, model | -25.6 dB | -22.1 dB | -29.5 dB |
-| Noise figure at 500 MHz, model | 3.73 dB | 3.34 dB | 4.07 dB |
-| IIP3, tones at 500 and 510 MHz, model | -10.7 dBm | -14.2 dBm | -8.03 dBm |
-| Input P1dB at 500 MHz, model | -20.8 dBm | -24.3 dBm | -18 dBm |
-| S21 at 500 MHz, low range, model | 4.22 dB | 3.46 dB | 4.28 dB |
-| Noise figure at 500 MHz, low range, model | 17.5 dB | 16.7 dB | 18.3 dB |
-| Input P1dB at 500 MHz, low range, model | -7.76 dBm | -11.7 dBm | -4.98 dBm |
-| Stage 1 transconductance, M1 and MP1 | 78.3 mS | 67.2 mS | 92.9 mS |
-| Stage 2 transconductance, M2 and MP2 | 16.4 mS | 14.5 mS | 18.9 mS |
-| Stage 3 transconductance, M3 | 4.47 mS | 4.36 mS | 4.64 mS |
+| S21 at 500 MHz, whole chain on transistors | 17.2 dB | 17.9 dB | 16.5 dB |
+| S21 at 500 MHz, model | 17.2 dB | 17.8 dB | 16.5 dB |
+| Size of the model's error | 0.0625 dB | 0.0636 dB | 0.0618 dB |
+| S11 at 500 MHz, model | -21.4 dB | -15.3 dB | -35.6 dB |
+| Noise figure at 500 MHz, model | 3.59 dB | 2.93 dB | 4.24 dB |
+| IIP3, tones at 500 and 510 MHz, model | -10.4 dBm | -13 dBm | -8.31 dBm |
+| Input P1dB at 500 MHz, model | -20.5 dBm | -23.2 dBm | -18.2 dBm |
+| S21 at 500 MHz, low range, model | 4.95 dB | 6.01 dB | 3.87 dB |
+| Noise figure at 500 MHz, low range, model | 17.1 dB | 15.5 dB | 18.6 dB |
+| Input P1dB at 500 MHz, low range, model | -7.53 dBm | -11.5 dBm | -4.96 dBm |
+| Stage 1 transconductance, M1 and MP1 | 80.4 mS | 76.4 mS | 86.5 mS |
+| Stage 2 transconductance, M2 and MP2 | 17.3 mS | 16.3 mS | 19.1 mS |
+| Stage 3 transconductance, M3 | 4.57 mS | 4.72 mS | 4.59 mS |
 | Feedback resistance | 502 ohm | 553 ohm | 445 ohm |
 | Feedback capacitance, Cf with the core's own | 312 fF | 351 fF | 276 fF |
-| Gain A from in to y, from the stages alone | 10.8 | 11.3 | 9.53 |
+| Gain A from in to y, from the stages alone | 11.6 | 14.4 | 9.25 |
 <!-- end model -->
 
 Against the transistors, the model's S21 reads 0.14 to 0.15 dB low at each corner. Its IIP3 reads 1.8 dB above the two-tone record's -12.5 dBm at tt and 1.3 dB above its -15.5 dBm at ss; that record was made on the previous revision and sets the two side by side from its own run (doc/twotone.md). The model's P1dB lies within 1.2 dB of the compression bench's in the high range (-21.8, -24.4 and -19.2 dBm at tt, ss and ff in the sign-off run). In the low range it reads 1.9 to 2.9 dB above the bench's -10.3, -13.6 and -7.8 dBm, so the model is not used for the low range's compression. The stages' output and cross terms matter here: with the transconductances' own cubics alone, an earlier form of the model read 3.4 dB above the transistors' IIP3 at tt.
