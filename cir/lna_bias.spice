@@ -24,7 +24,7 @@ xmt2p done timerb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.5
 
 * first threshold
 * the line boosts end when the timer passes about a third of the supply, so that the error amplifiers
-* settle vbp1 and vbp2 at their own levels, with g1 and g2 still shorted to them, before pre ends
+* settle vbp1, vbp2 and vbp3m at their own levels, with g1 and g2 still shorted, before pre ends
 xme1n earlyb timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xme1p earlyb timer vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xme2n early earlyb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,7 +78,8 @@ xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd
 * mp3 and the replicas. no master is a diode: an error amplifier holds its drain at the level of its
 * slaves' drains, so the stage currents hold as vdd moves the slaves' drain-source voltage. the sinks
 * are sized for the stage currents that the loop gain wants, stage 1 at 1.03 and stage 2 at 0.97 of
-* the unit, so that s11 at -40 c and 1.98 v and the noise figure at 85 c and 1.62 v both meet their rows
+* the unit, so that s11 at -40 c and 1.98 v, the noise figure at 85 c and 1.62 v and the core's gain at ff
+* all meet their rows
 xmn1 md1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16.5 nf=2 ad=2.3925 as=4.785 pd=17.08 ps=34.16
 xmn2 md2 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
 xmn3 md3 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -200,9 +201,9 @@ xcyp vss vyp vss vss sky130_fd_pr__nfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=
 xmsl1 vbp1 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmsl2 vbp2 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmsl3 vbp3 awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmsm1 md1 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsm3d md3 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsm2 md2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd1 md1 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd2 md2 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd3 md3 pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsm3 vbp3m awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn0 iref pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsnl vbnl pd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -21,10 +21,6 @@ rload load 0 50
 * with it or without it.
 .param low=0
 .include ../awake.nodeset
-* the gate lines one vsg below vdd as well, since this op, unlike the sign-off benches', fell back to a
-* transient solution at ss without them
-.nodeset v(xdut.vbp1)={vdd - 0.96} v(xdut.vbp2)={vdd - 1.14} v(xdut.vbp3)={vdd - 1.13}
-+ v(xdut.xbias.vbp3m)={vdd - 1.13}
 
 .control
 save v(en) v(xdut.pre) v(xdut.xbias.boost)
