@@ -56,7 +56,7 @@ No second operating point was found. In a scratch run the loop was broken at the
 
 ## Power-down
 
-While pd is high, xmoffp and xmoffc hold pg and pc at vdd, and rz takes px with them. xmoffn holds ng at vss, and rx takes nc with it. The inverter xminvp and xminvn makes the inverted pd for the PMOS switches. xmsk holds su low and xmsu is off, so the start-up draws nothing and cannot kick. What remains is leakage: 75 nA at ff, 85 C for the block, and 0.98 uA for the whole amplifier (supply bench at ff, against 0.97 uA with the first circuit and a limit of 5 uA).
+While pd is high, xmoffp and xmoffc hold pg and pc at vdd, and rz takes px with them. xmoffn holds ng at vss, and rx takes nc with it. The inverter xminvp and xminvn makes the inverted pd for the PMOS switches. xmsk holds su low and xmsu is off, so the start-up draws nothing and cannot kick. What remains is leakage, 75 nA at ff and 85 C for the block. The whole amplifier's power-down current is row idd_off of the datasheet.
 
 ## Figures
 
@@ -71,20 +71,20 @@ Every figure below is from the schematic. The block figures were made by benches
 | lna_ref_block, tt at 1.98 V | tt, 27 C, 1.98 V | 9.3 | 76.57 | 645 | 6.1 |
 | first circuit, tt (for comparison) | tt, 27 C, 1.8 V | 10.7 | 76.49 | 328 | 2.3 |
 
-I_u moves by 1.0 % from 1.62 to 1.98 V at tt. The unit diode on iref sits at 0.89 V at tt. I_u falls to 0.75 of typical at ss and rises to 1.32 at ff, as in the first circuit. The block draws 0.31 mA more than the first circuit at tt; the whole amplifier's supply bench gives 10.31 mA at tt against 10.04 mA with the first circuit (0.28 mA more).
+I_u moves by 1.0 % from 1.62 to 1.98 V at tt. The unit diode on iref sits at 0.89 V at tt. I_u falls to 0.75 of typical at ss and rises to 1.32 at ff, as in the first circuit. The block draws 0.31 mA more than the first circuit at tt.
 
-Under mismatch the figures come from the project's start-up bench, the whole amplifier from the zero-current state, 16 fixed seeds (1 to 16): `signoff sim signoff/ibawave.toml startup --corner CORNER -j 2`.
+Under mismatch the figures come from the project's start-up bench, the whole amplifier from the zero-current state, 16 fixed seeds (1 to 16): `signoff sim signoff/ibawave.toml startup --corner CORNER -j 2`. The whole amplifier's start-up times are rows ref_start and ref_start_mc of the datasheet.
 
-| Run | Corner | iref_ua over 16 seeds | sigma/mean | ref_start_ns |
-|---|---|---|---|---|
-| startup, tt | tt, 27 C, 1.8 V | 76.15 mean, 2.92 sigma, 72.6 to 83.9 | 3.83 % | 12.7 nominal, 11.4 to 13.0 |
-| startup, ss | ss, -40 C, 1.62 V | 57.25 mean, 2.55 sigma, 54.1 to 64.1 | 4.45 % | 17.9 nominal, 17.5 to 18.3 |
-| startup, ff | ff, 85 C, 1.98 V | 100.45 mean, 3.34 sigma, 96.4 to 109.2 | 3.32 % | 8.8 nominal, 8.5 to 9.0 |
-| first circuit, startup, tt | tt | 74.62 mean, 10.83 sigma, 55.7 to 101.7 | 14.5 % | 13.3 nominal, 12.1 to 14.6 |
+| Run | Corner | iref_ua over 16 seeds | sigma/mean |
+|---|---|---|---|
+| startup, tt | tt, 27 C, 1.8 V | 76.15 mean, 2.92 sigma, 72.6 to 83.9 | 3.83 % |
+| startup, ss | ss, -40 C, 1.62 V | 57.25 mean, 2.55 sigma, 54.1 to 64.1 | 4.45 % |
+| startup, ff | ff, 85 C, 1.98 V | 100.45 mean, 3.34 sigma, 96.4 to 109.2 | 3.32 % |
+| first circuit, startup, tt | tt | 74.62 mean, 10.83 sigma, 55.7 to 101.7 | 14.5 % |
 
 Sixteen seeds give a rough figure. A linearised sum in a scratch run (each device's threshold sigma from the kit's mismatch constants, times the change of I_u per volt found by a small gate-voltage offset, and likewise for each resistor) gives 5.5 % at tt: the PMOS mirror's share is about 4.1 % (xmpb 3.2, xmpo 2.3, xmpa 1.1), the pair's about 3.6 % (xm1 3.5, xm2 0.9), and RB's 0.9 %. 48 seeds of a copy of the block deck in a scratch run gave 4.3 %.
 
-In the whole amplifier, the sparam bench at tt (`signoff sim signoff/ibawave.toml sparam --corner tt -j 2`) gives S21 of 25.83 dB from 100 to 900 MHz (25.98 dB at 500 MHz), and over the 16 seeds S21 from 100 to 900 MHz spans 25.06 to 27.12 dB with a sigma of 0.63 dB (0.58 dB at 500 MHz), against 23.96 to 27.30 dB and 0.98 dB with the first circuit. A scratch copy with an ideal, mismatch-free 76.24 uA source in place of lna_ref gave 0.61 dB, so what remains of the S21 spread lies outside the reference.
+The whole amplifier's S21 under the same 16 seeds is row s21_mid_sigma of the datasheet, and its supply current, wake and rewake are rows idd_active, wake and rewake there.
 
 The same deck was run once at the crossings of the specification's ranges, through `signoff sim` with a scratch configuration (not in the repository) that adds each crossing as a [[corner]] with the temperature, supply or resistor and capacitor corner changed as named.
 
@@ -104,8 +104,6 @@ At ff, -40 C and 1.98 V the current is within 1.5 % of its final value 10 ns aft
 
 A scratch copy of the deck, with the same block and the device operating points probed, gave the following. These runs are not part of the project. The product of the unit finger's gm at I_u and one load resistor stays between 0.600 and 0.660 over all the corners and crossings above (0.604 to 0.651 with the first circuit; 0.618 to 0.648 over tt, ss and ff and tt at -40 C, 85 C, 1.62 V and 1.98 V), and has a sigma of 0.012 about 0.623 under the 16 seeds (0.036 with the first circuit). The gm of a unit finger at I_u is the same within 0.2 % in an instance of one, eight or 78 fingers. The smallest margin of VDS over the model's saturation voltage at ss (-40 C, 1.62 V) is 62 mV (xmpa). At ff, 85 C and 1.62 V it is 47 mV (xm1) and 114 mV (xmpca). At the ss, -40 C, 1.62 V, low-resistor crossing, xmc2 has 32 mV and xmpa 49 mV, and I_u there moves by 1.7 % from 1.62 to 1.98 V.
 
-In the whole amplifier the wake bench gives 270.1 ns at ss (270.1 ns with the first circuit) and 204.1 ns at tt (211.9 ns), and the rewake bench 280.2 ns at ss (281.9 ns); each was one `signoff sim` run of the project's bench at that corner, the first circuit's in a scratch copy.
-
 ## Design issues
 
 The first cut used PMOS at L = 0.15 um with the cascode bias taken from a resistor in the diode branch. I_u rose by 20 % from 1.62 to 1.98 V at tt. A PMOS at L = 0.15 um gains about 8 % of current per 50 mV of VDS near saturation, and the mirror sat within tens of mV of saturation, so the cascodes could not hold it. The mirror was moved to L = 0.35 um and the cascodes to L = 0.25 um, which gives the mirror its VDS from the threshold difference. The cascode bias was moved to its own replica branch so that the diode branch keeps its headroom at ss, -40 C and 1.62 V.
@@ -116,15 +114,14 @@ Scaling the whole first circuit by four (xm1 and xm2 four times, RB a quarter) w
 
 In the first try of this circuit rx was left at 1.25 units, not scaled for the four times larger current of the xm1 branch. nc rose by about 0.2 V, and xmc2 and xmpca fell out of saturation at the ss low-resistor and ff 1.62 V crossings (-89 and -80 mV of margin). rx of 0.5 units, the drop of two units at one I_u (the first circuit had 2.5), balances the margins of xm1, xm2 and xmc2.
 
-xm1 was first one instance of four fingers (w = 8, nf = 4). At tt it gave the same current, but 55.3 uA at ss and 103.4 uA at ff rather than 57 and 100, and the whole amplifier's wake at ss went from 270 to 289 ns: the tone's envelope undershot by 0.55 dB rather than 0.11 dB, just outside the 0.5 dB band. The cause is the kit's model, which multiplies the threshold's corner shift (and its mismatch) by factors of the instance's total width, so a w = 8 instance at ss shifts less than four w = 2 units would, while the unit diode of lna_bias shifts as one unit. xm1 is now four separate unit instances; ss and ff came back to 57.45 and 100.47 uA and the wake at ss to 270.1 ns. In the model this raises xm1's gate-voltage sigma from 4.5 to 5.6 mV, and the linearised spread from 5.3 to 5.7 % (with five RB units). (A scratch run with an ideal 55.25 uA source gave 270 ns with an undershoot of 0.28 dB, so the start-up transient takes part in the ss wake as well as the current.)
+xm1 was first one instance of four fingers (w = 8, nf = 4). At tt it gave the same current, but 55.3 uA at ss and 103.4 uA at ff rather than 57 and 100, and the whole amplifier's wake at ss, in the revision of that time, went from 270 to 289 ns: the tone's envelope undershot by 0.55 dB rather than 0.11 dB, just outside the 0.5 dB band. The cause is the kit's model, which multiplies the threshold's corner shift (and its mismatch) by factors of the instance's total width, so a w = 8 instance at ss shifts less than four w = 2 units would, while the unit diode of lna_bias shifts as one unit. xm1 is now four separate unit instances; ss and ff came back to 57.45 and 100.47 uA and the wake at ss to 270.1 ns. In the model this raises xm1's gate-voltage sigma from 4.5 to 5.6 mV, and the linearised spread from 5.3 to 5.7 % (with five RB units). (A scratch run with an ideal 55.25 uA source gave 270 ns with an undershoot of 0.28 dB, so the start-up transient takes part in the ss wake as well as the current.)
 
-The kick devices at the first circuit's 0.5 um took the whole amplifier's ref_start at ss from 18.6 to 21.6 ns with the larger mirror gates; at 1 um it is 17.9 ns, with an overshoot about as large as the first circuit's.
+The kick devices at the first circuit's 0.5 um took the whole amplifier's ref_start at ss, in the revision of that time, from 18.6 to 21.6 ns with the larger mirror gates; at 1 um it is 17.9 ns, with an overshoot about as large as the first circuit's.
 
 The 16-seed figure is not a smooth function of the netlist: adding or reordering devices changes which random draw lands on which device. Going from five to eight RB units moved the 16-seed sigma from 4.9 to 3.8 %, while the linearised sum credits the change with only 0.2 points (5.7 to 5.5 %). Changes were judged by the linearised sum and by 48 seeds (6.0 to 4.3 %) as well as by the 16 seeds.
 
 ## Open points
 
 - The spread of I_u under mismatch is 3.8 % over the 16 seeds at tt, and about 5.5 % by the linearised sum. The largest share is now the PMOS mirror (xmpb, xmpo). A longer mirror at the same W/L (L = 0.5 or 0.7 um) took the linearised figure to 4.5 or 4.1 % in scratch runs, but slowed the block's start-up at ss from 15 to 21 or 30 ns and left xmc2 only 20 or 7 mV over saturation at the ss low-resistor crossing, so it was not taken.
-- S21 under mismatch at tt has a sigma of 0.63 dB, above the 0.5 dB of review finding S4. With an ideal reference it is 0.61 dB, so the rest lies in the bias mirrors and the core.
 - At the ss, -40 C, 1.62 V, low-resistor crossing xmc2 has 32 mV over saturation, the smallest margin in the block.
 - The block draws 0.63 mA at tt with its output, 0.31 mA more than the first circuit.
