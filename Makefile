@@ -57,10 +57,13 @@ results: datasheet
 	$(VENV)/bin/python -m ibawave.wiring --into doc/lna_core.md build/signoff/lna_core/netlists/lna_core.spice
 	$(VENV)/bin/python -m ibawave.characterise --record build/signoff/ibawave doc/model.md
 
-# a row missed at a crossing makes signoff sim exit non-zero; the table records it, so make carries on
-crossings: venv
+# a row missed at a crossing makes signoff sim exit non-zero, and a spread over its goal makes signoff run exit
+# non-zero; the tables record both, so make carries on
+crossings: venv gds
 	-signoff sim benches/crossings/crossings.toml sparam noise wake rewake upset supply startup compression range loops --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	-signoff run benches/crossings/spread.toml --only spec,goals --out build/signoff/spread
 	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md crossings build/signoff/crossings/spec/values.csv $(subst $(comma), ,$(CROSSINGS))
+	$(VENV)/bin/python -m ibawave.results --into doc/crossings.md spread --spread s21_mid_crossings s21_mid_top_crossings build/signoff/spread/spec/values.csv
 
 # the two-tone record stays outside CI, because its transient takes about 6 minutes a corner; the model bench
 # runs beside it, so that the record can set the model's IIP3 beside the transistors'. a corner whose

@@ -52,6 +52,7 @@ SUPPLY_ROWS = [
     ("range_switch_supply", "Tone settled after a low_gain edge, over supply and temperature", "max", "ns"),
     ("p1db_low_supply", "Input P1dB at 500 MHz, low range, over supply and temperature", "min", "dBm"),
 ]
+SPREAD_LABEL = "S21 at 500 MHz, over the corners and crossings, 1.62 to 1.98 V and -40 to 85 C"
 CORNERS = ("tt", "ss", "ff")
 POINT = re.compile(r"^(\w+)((?: \w+=\S+)+)$")
 
@@ -173,6 +174,27 @@ def columns(points, corners):
     return "\n".join(lines)
 
 
+def spread(path, low, high, label):
+    """Lowest place of row low, highest place of row high and their difference, as a one-row table.
+
+    Every place of each row counts, the corners and their at points alike, so that the spread covers the whole
+    run.
+    """
+    places = {row: {} for row in (low, high)}
+    for row, where, value in records(path):
+        if row in places:
+            places[row][where] = value
+    for row, found in places.items():
+        if not found:
+            raise ValueError(f"{path}: row {row} has no value")
+    low_place, low_value = worst(places[low], "min")
+    high_place, high_value = worst(places[high], "max")
+    return "\n".join([
+        "| Figure | Lowest | Highest | Spread |", "|---|---|---|---|",
+        f"| {label} | {low_value:.3g} dB ({low_place}) | {high_value:.3g} dB ({high_place}) | "
+        f"{high_value - low_value:.3g} dB |"])
+
+
 def replace_block(text, name, block):
     """Put block between the two marker lines of that name in a Markdown text."""
     start, end = f"<!-- {name} -->", f"<!-- end {name} -->"
@@ -186,15 +208,23 @@ def replace_block(text, name, block):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     target = None
+    rows = None
     if len(arguments) >= 3 and arguments[0] == "--into":
         target, name, arguments = Path(arguments[1]), arguments[2], arguments[3:]
-    if not arguments:
-        print("usage: python -m ibawave.results [--into FILE NAME] RUN/spec/values.csv [CORNER ...]",
-              file=sys.stderr)
+    if len(arguments) >= 3 and arguments[0] == "--spread":
+        rows, arguments = arguments[1:3], arguments[3:]
+    if not arguments or (rows and len(arguments) != 1):
+        print("usage: python -m ibawave.results [--into FILE NAME] [--spread LOW HIGH] RUN/spec/values.csv "
+              "[CORNER ...]", file=sys.stderr)
         return 2
     path, corners = Path(arguments[0]), tuple(arguments[1:])
     try:
-        block = columns(read_points(path, corners), corners) if corners else table(read(path))
+        if rows:
+            block = spread(path, *rows, SPREAD_LABEL)
+        elif corners:
+            block = columns(read_points(path, corners), corners)
+        else:
+            block = table(read(path))
         if target is None:
             print(block)
         else:

@@ -138,3 +138,33 @@ def test_block_is_replaced_between_markers():
 def test_missing_markers_fail():
     with pytest.raises(ValueError):
         results.replace_block("no markers here\n", "results", "new")
+
+
+def test_spread_takes_the_lowest_and_highest_place_of_each_row(tmp_path):
+    path = write(tmp_path, "low,ss temp=85 vdd=1.62,14.7,dB,schematic\nlow,tt,17.2,dB,schematic\n"
+                           "high,tt,17.2,dB,schematic\nhigh,ss temp=-40 vdd=1.98,18.3,dB,schematic\n")
+    text = results.spread(path, "low", "high", "S21")
+    assert "| S21 | 14.7 dB (ss temp=85 vdd=1.62) | 18.3 dB (ss temp=-40 vdd=1.98) | 3.6 dB |" in text
+
+
+def test_spread_in_both_orders(tmp_path):
+    path = write(tmp_path, "high,ff,16.1,dB,schematic\nhigh,ss,18.0,dB,schematic\n"
+                           "low,ff,16.1,dB,schematic\nlow,ss,18.0,dB,schematic\n")
+    assert "| 16.1 dB (ff) | 18 dB (ss) | 1.9 dB |" in results.spread(path, "low", "high", "S21")
+
+    path = write(tmp_path, "high,ss,16.1,dB,schematic\nhigh,ff,18.0,dB,schematic\n"
+                           "low,ss,16.1,dB,schematic\nlow,ff,18.0,dB,schematic\n")
+    assert "| 16.1 dB (ss) | 18 dB (ff) | 1.9 dB |" in results.spread(path, "low", "high", "S21")
+
+
+def test_spread_without_a_row_fails(tmp_path):
+    path = write(tmp_path, "low,tt,17.2,dB,schematic\n")
+    with pytest.raises(ValueError):
+        results.spread(path, "low", "high", "S21")
+    assert results.main(["--spread", "low", "high", str(path)]) == 1
+
+
+def test_spread_with_a_garbled_value_fails(tmp_path):
+    path = write(tmp_path, "low,tt,17.2,dB,schematic\nhigh,tt,high,dB,schematic\n")
+    with pytest.raises(ValueError):
+        results.spread(path, "low", "high", "S21")

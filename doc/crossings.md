@@ -54,6 +54,14 @@ Before the corners count as closed, the benches run once outside CI at the cross
 | Tone settled after a low_gain edge, over supply and temperature |  | 166 ns (temp=85 vdd=1.62) | 66.9 ns (temp=85 vdd=1.62) | 63.6 ns (temp=-40 vdd=1.62) | 120 ns (temp=85 vdd=1.62) |
 <!-- end crossings -->
 
+The spread of S21 at 500 MHz is judged over every corner and crossing that bears on it at once, by `signoff run benches/crossings/spread.toml --only spec,goals`, which `make crossings` runs after the table above. Its configuration holds tt, ss and ff and the two crossings of passives against transistors (ss with low passives and ff with high passives), each at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, and its goal s21_spread_crossings_db asks for at most 3 dB from its lowest place to its highest. The table below was written by ibawave.results from that run.
+
+<!-- spread -->
+| Figure | Lowest | Highest | Spread |
+|---|---|---|---|
+| S21 at 500 MHz, over the corners and crossings, 1.62 to 1.98 V and -40 to 85 C | 14.7 dB (ss_low_passives temp=85 vdd=1.62) | 18.3 dB (ss temp=-40 vdd=1.98) | 3.57 dB |
+<!-- end spread -->
+
 ## Misses
 
 - The low range's largest step across the band is 15.43 dB at ss with low passives, 85 C and 1.62 V, over the 14 dB row, and its step at 500 MHz there is 15.07 dB. The smallest step of the run is 10.7 dB, at ff with high passives and at ss with high passives, both at -40 C and 1.98 V, so the step still spans 4.7 dB against the 4 dB window of the two rows. Holding the stage currents against the supply keeps the step within its rows at the sign-off corners and their supply and temperature points, but the span at the crossings comes from the process and the passives against the temperature, which the amplifiers do not hold. The attempts on it are in doc/attempts/range.md, and it is listed in signoff/pending.
