@@ -11,10 +11,10 @@ xmen3p pd awake vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 
 * pre pulse timer
 * four master-shaped pmos in series carry 0.16 to 0.18 of a unit current into the timer, so pre
 * tracks the reference across corners
-xmtc1 tc1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtc2 tc2 vbp2 tc1 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtc3 tc3 vbp2 tc2 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtc4 timer vbp2 tc3 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtc1 tc1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtc2 tc2 vbp2 tc1 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtc3 tc3 vbp2 tc2 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmtc4 timer vbp2 tc3 vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmtr timer enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the timer within a few ns of en falling, so every wake gets a whole pulse
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF sets pre near 90 ns at tt
 xmt1n timerb timer vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,18 +74,18 @@ xmnr iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=8 nf=1 ad=2.32 as=2.32 pd
 
 * pmos masters
 * every nmos copy of iref is a finger of 0.6 um like the diode, 8 um wide for one unit current. each
-* master is two fingers in the shape of the core devices on its line, 16 um for mp1 and 4 um for mp2,
-* mp3 and the replicas. no master is a diode: an error amplifier holds its drain at the level of its
-* slaves' drains, so the stage currents hold as vdd moves the slaves' drain-source voltage. the sinks
-* are sized for the stage currents that the loop gain wants, stage 1 at 1.03 and stage 2 at 0.97 of
-* the unit, so that s11 at -40 c and 1.98 v, the noise figure at 85 c and 1.62 v and the core's gain at ff
-* all meet their rows
+* master is two units in the shape of the core devices on its line, one 16 um finger a unit for mp1, one
+* 6 um finger for mp2 and vret1's replica, and two 4 um fingers for mp3 and vret2's replica. no master is
+* a diode: an error amplifier holds its drain at the level of its slaves' drains, so the stage currents
+* hold as vdd moves the slaves' drain-source voltage. the sinks are sized for the stage currents that the
+* loop gain wants, stage 1 at 1.03 and stage 2 at 0.97 of the unit, so that s11 at -40 c and 1.98 v, the
+* noise figure at 85 c and 1.62 v and the core's gain at ff all meet their rows
 xmn1 md1 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16.5 nf=2 ad=2.3925 as=4.785 pd=17.08 ps=34.16
 xmn2 md2 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=15.5 nf=2 ad=2.2475 as=4.495 pd=16.08 ps=32.16
 xmn3 md3 iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmp1m md1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xmp2m md2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmp3m md3 vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmp2m md2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmp3m md3 vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * error amplifiers
 * each is a five-transistor amplifier on an eighth of a unit current, whose output is its line. the
@@ -123,7 +123,7 @@ xmb1n vb1n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=96 nf=12 ad=13.92 as=16.
 * vbp2 boost for pre
 * eight more master units while boost is high, for mp2, the timer and vret1's replica
 xmb2s vb2s boostb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=7.54 pd=55.74 ps=60.38
-xmb2p vbp2 vbp2 vb2s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmb2p vbp2 vbp2 vb2s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmb2w vbp2 boost vb2n vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xmb2n vb2n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
@@ -131,7 +131,7 @@ xmb2n vb2n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=64 nf=8 ad=9.28 as=11.6 
 * four more master units while boost is high, for mp3, vret2's replica and the masters on vbp3m. the
 * amplifier alone would take microseconds to slew vbp3m's capacitor and the bypass behind the shorted filter
 xmb3s vb3s boostb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
-xmb3p vbp3m vbp3m vb3s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmb3p vbp3m vbp3m vb3s vdd sky130_fd_pr__pfet_01v8 l=0.18 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xmb3w vbp3m boost vb3n vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmb3n vb3n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.48
 
@@ -145,7 +145,7 @@ xmfs3p vbp3m preb vbp3 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.
 
 * level-shift master
 * one unit over four load units carries one unit current; mls is six units over two thirds of a unit
-xmpl vbnl vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpl vbnl vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmnl vbnl vbnl snl vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnla snl rnl1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrnlb rnl1 rnl2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -153,7 +153,7 @@ xrnlc rnl2 rnl3 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xrnld rnl3 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * buffer sink master
-xmpb vbnb vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb vbnb vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmnb vbnb vbnb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -163,10 +163,10 @@ xcbnb vbnb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * vret1 and vret2 each have 176 fingers of 20 um by 4 um of nmos capacitor, 106 pf at their bias at
 * tt, ss and ff. with half of that the returns lift the loop gain at 100 mhz, and s11 at -40 c and 1.98 v
 * with it.
-xmpr1 vret1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr1 vret1 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnr1 vret1 vret1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcr1 vss vret1 vss vss sky130_fd_pr__nfet_01v8 l=4 w=3520 nf=176 ad=510.4 as=516.2 pd=3618.96 ps=3659.82
-xmpr2 vret2 vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpr2 vret2 vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmnr2 vret2 vret2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ m3's shape, since r2 faces m3's gate
 xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=3520 nf=176 ad=510.4 as=516.2 pd=3618.96 ps=3659.82
 
@@ -175,10 +175,10 @@ xcr2 vss vret2 vss vss sky130_fd_pr__nfet_01v8 l=4 w=3520 nf=176 ad=510.4 as=516
 * for its 106 pF, so it charges its capacitor within pre at the level that it keeps afterwards. the switches
 * sit at the rails, where they have full gate drive and drop little.
 xmbs vboost preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=384 nf=48 ad=55.68 as=56.84 pd=397.92 ps=406.21
-xmbp1 vret1 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xmbp1 vret1 vbp2 vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=192 nf=32 ad=27.84 as=29.58 pd=201.28 ps=213.86
 xmbw1 bs1 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=73.28 ps=82.44
 xmbn1 vret1 vret1 bs1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
-xmbp2 vret2 vbp3m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xmbp2 vret2 vbp3m vboost vdd sky130_fd_pr__pfet_01v8 l=0.18 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 xmbw2 bs2 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=73.28 ps=82.44
 xmbn2 vret2 vret2 bs2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
 
@@ -187,7 +187,7 @@ xmbn2 vret2 vret2 bs2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=64 nf=32 ad=9.28 as=9.
 * plus the level shift (six unit currents through rf of half a unit), which is y's level. it runs
 * only while pre is high.
 xmyps vypm preb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmyp vyp vbp2 vypm vdd sky130_fd_pr__pfet_01v8 l=0.18 w=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xmyp vyp vbp2 vypm vdd sky130_fd_pr__pfet_01v8 l=0.18 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xryp1 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp2 vyp ryp vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xryp3 ryp vydiode vss sky130_fd_pr__res_high_po w=1.41 l=3.15

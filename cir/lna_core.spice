@@ -36,9 +36,9 @@ xr1l n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 2
 xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.35 mA at tt
-xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ 18 units of 4 um, ac-coupled to n1 like mp1, so stage 2 is push-pull: it doubles the gm for the current and halves each device's share of the swing
-xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF at tt and 1.1 pF at ss, against 0.09 pF of mp2 gate
-xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kohm at tt, a corner near 13 MHz with cc2 and mp2's gate
+xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=108 nf=18 ad=15.66 as=17.4 pd=113.22 ps=125.8 $ 18 units of 6 um, ac-coupled to n1 like mp1, so stage 2 is push-pull: it doubles the gm for the current and halves each device's share of the swing. 6 um and not 4 um, so that it keeps 70 mV over saturation at 1.62 V and 85 C with low passives, where the unit current is twice that of ss
+xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF at tt and 1.1 pF at ss, against 0.12 pF of mp2 gate
+xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kohm at tt, a corner near 12 MHz with cc2 and mp2's gate
 xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, nine units in parallel, 111 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off. nine and not ten, for 0.85 db more gain from in to y at ff
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 xr2c n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -51,13 +51,13 @@ xr2i n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * stage 3
 xm3 y n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=28 nf=14 ad=4.06 as=4.64 pd=32.06 ps=36.64 $ fourteen 2 um fingers at l 0.5 um: the low gm per current lowers the noise at y, and 1.0 mA at tt carries the source current at -25 dBm
-xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units of 4 um, fourteen for m3 and six for the level shift
+xmp3 y vbp3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 $ 20 units of two 4 um fingers, fourteen for m3 and six for the level shift. two fingers a unit keep it 70 mV over saturation at 1.62 V and 85 C with low passives
 
 * stage 3 extension
 * the low range adds half as many again of m3's fingers and of mp3's units for m3, 1.3 mA at tt with
 * m3, since its loop is weaker and y carries more of the source current
 xm3x y n2 s3n vss sky130_fd_pr__nfet_01v8 l=0.5 w=14 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xmp3x y vbp3 s3p vdd sky130_fd_pr__pfet_01v8 l=0.18 w=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmp3x y vbp3 s3p vdd sky130_fd_pr__pfet_01v8 l=0.18 w=56 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 xsw3n s3n lg vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ on in the low range
 xsw3p s3p lgb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ on in the low range
 

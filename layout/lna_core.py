@@ -351,9 +351,10 @@ def draw():
     sw3n = Mos(core, m3x.x0 + 500, switch_top - 5000, "n", 5000, 150, 8, full=True)
 
     # pmos row, mp1 centred over m1 and the devices of y at the left end; mpre5 stands clear of m3x's risers, and
-    # sw3p, wider than mp3x, overhangs mpre5 and the gap to mp3, which its plane must not reach
-    before = (("mholdp", 4000, 150, 8, 1000), ("mpre5", 4000, 150, 4, 4000), ("mp3x", 4000, 180, 7, 2000),
-              ("mp3", 4000, 180, 20, 1000), ("mp2", 4000, 180, 18, 1000))
+    # sw3p, wider than mp3x, overhangs mpre5 and the gap to mp3, which its plane must not reach. mp2 stands 9.6 um
+    # clear of mp1, because any closer the tab of sw3p's gates finds no free met3 track among the nmos row's risers
+    before = (("mholdp", 4000, 150, 8, 1000), ("mpre5", 4000, 150, 4, 4000), ("mp3x", 4000, 180, 14, 2000),
+              ("mp3", 4000, 180, 40, 1000), ("mp2", 6000, 180, 18, 9640))
     after = (("mp1", 16000, 180, 74, 2500), ("mpre1p", 2000, 150, 32, 1000), ("mpre3", 4000, 150, 8, 1000))
     pmos = {}
     x = m1.x0 + m1.width / 2 - (77 * SD + 76 * 180) / 2
