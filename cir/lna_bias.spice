@@ -109,7 +109,7 @@ xma3a oa3 md3 ta3 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=1
 xma3b vbp3m iref ta3 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xma3c oa3 oa3 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma3d vbp3m oa3 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm3 vdd vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=120 nf=6 ad=17.4 as=20.3 pd=121.74 ps=142.03 $ the dominant pole of vbp3m's loop, which has no bypass of its own ahead of the filter: 2.8 pF at tt, 3.0 pF at ss
+xcm3 vdd vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=120 nf=6 ad=17.4 as=20.3 pd=121.74 ps=142.03 $ the dominant pole of vbp3m's loop, which has no bypass of its own ahead of the filter: 2.3 pF at tt, 2.5 pF at ss
 
 * vbp1 boost for pre
 * twelve more master units, diode-connected while boost is high, slew the 9.4 pF (10.5 pF at ss) that
@@ -136,7 +136,7 @@ xmb3w vbp3m boost vb3n vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.
 xmb3n vb3n iref vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=32 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.48
 
 * line filter
-* 21.9 kohm against the core's 5.6 pf puts vbp3's corner at 1.3 mhz at tt, which keeps the master's and
+* 21.9 kohm against the core's 4.6 pf puts vbp3's corner at 1.6 mhz at tt, which keeps the master's and
 * the reference's noise off mp3. the filter is shorted while pre is high, so the line settles on the
 * amplifier's level during wake. vbp2 needs no filter, because mp2's gate is fed through rg2.
 xfilter3 vbp3m vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=21

@@ -3,7 +3,7 @@
 * gain devices
 * an nmos unit is one 2 um finger at l 0.15 um carrying one unit current, the reference's own device,
 * so its gm tracks 1/rb. a pmos unit carries one unit current in the finger shape of its line's master.
-* a master unit carries iref, 76 uA at tt. the core's units carry 71 to 80 uA, because the masters of
+* a master unit carries iref, 76 uA at tt. the core's units carry 68 to 80 uA, because the masters of
 * vbp1 and vbp2 run at 1.03 and 0.97 of a unit and stage 1's steered units lose some vsg across their
 * source switch.
 
@@ -37,7 +37,7 @@ xr1l n1 vret1 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 * stage 2
 xm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=36 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8 $ 18 units, 1.35 mA at tt
 xmp2 n2 g2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.18 w=108 nf=18 ad=15.66 as=17.4 pd=113.22 ps=125.8 $ 18 units of 6 um, ac-coupled to n1 like mp1, so stage 2 is push-pull: it doubles the gm for the current and halves each device's share of the swing. 6 um and not 4 um, so that it keeps 70 mV over saturation at 1.62 V and 85 C with low passives, where the unit current is twice that of ss
-xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF at tt and 1.1 pF at ss, against 0.12 pF of mp2 gate
+xcc2 n1 g2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.0 pF at tt and 1.1 pF at ss, against 0.13 pF of mp2 gate
 xrg2 g2 vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=10.5 $ 11.4 kohm at tt, a corner near 12 MHz with cc2 and mp2's gate
 xr2a n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15 $ r2, nine units in parallel, 111 ohm, returned to its own replica so that a pull on vret1 can never hold m3 off. nine and not ten, for 0.85 db more gain from in to y at ff
 xr2b n2 vret2 vss sky130_fd_pr__res_high_po w=1.41 l=3.15
@@ -75,7 +75,7 @@ xrlsc2 rlsc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.15
 
 * gate line bypass
 * every pmos line has a pmos capacitor of twelve 20 um by 4 um fingers to vdd. at its line's vsg it
-* gives 4.0 pF on vbp1 and 5.7 and 5.6 pF on vbp2 and vbp3 at tt, 4.6, 6.1 and 6.0 pF at ss, in a third to a half
+* gives 4.0 pF on vbp1 and 5.2 and 4.6 pF on vbp2 and vbp3 at tt, 4.5, 5.6 and 5.1 pF at ss, in a third to a half
 * of the area that mim would take
 xcbp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 xcbp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06

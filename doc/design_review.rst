@@ -8,7 +8,7 @@ rows Q1 to Q3 are from the second; rows D1 to D3 were found while the first circ
 the first circuit and T1 to T5 from the review of the revised design; their figures are from the sign-off run named
 in the README, except the operating point's and the capacitors', which are from the review benches (doc/review_runs.md). Rows L1 to L8 were met while the core was drawn; their figures are from runs on
 intermediate drawings, except where a row of the sign-off run is named. Rows U1 to U9 are from the review of the drawn amplifier and V1 to V4 from the review of the third
-plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn again. Rows X1 to X4 are from the review of the low range at the rails and Y1 to Y5 from the review of the fourth plan; rows Z1 to Z4 were met while the stage currents were held against the supply.
+plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn again. Rows X1 to X4 are from the review of the low range at the rails and Y1 to Y5 from the review of the fourth plan; rows Z1 to Z4 were met while the stage currents were held against the supply, and row Z5 at the crossings of passives against transistors.
 
 .. list-table::
    :header-rows: 1
@@ -408,3 +408,8 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
      - minor
      - Each pair is sized for its target's level (vbp2's at 1 um by 1 um, vbp1's at 4 um, vbp3m's at 16 um), so every pair and tail device keeps at least 0.16 V at ss and 1.62 V.
      - operating point, scratch run
+   * - Z5
+     - At ss with low passives, 1.62 V and 85 C, MP2 and MP3 left saturation, and S21 at 500 MHz spread 3.57 dB.
+     - moderate
+     - Wider units on MP2's and MP3's lines; 2.52 dB.
+     - goal s21_spread_crossings_db

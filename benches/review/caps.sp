@@ -33,7 +33,7 @@ xmp1k dp1 gp1 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=144 nf=9 ad=23.2 as=23.
 xmp1s dp1 gp1 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=1040 nf=65 ad=153.12 as=153.12 pd=1075.14 ps=1075.14
 vgp2 gp2 0 dc 0 ac 1
 vdp2 dp2 0 dc 0
-xmp2 dp2 gp2 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=72 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8
+xmp2 dp2 gp2 rail rail sky130_fd_pr__pfet_01v8 l=0.18 w=108 nf=18 ad=15.66 as=17.4 pd=113.22 ps=125.8
 
 * mim, with the dc voltage that each sees in the core
 vgc1 gc1 0 dc 0 ac 1

@@ -75,7 +75,7 @@ The first table holds the range rows at their worst corner. The low range at tt 
 
 The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the band rows (S21, S11, the noise figure, K and abs(Delta)) and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. Over those points S11 is -9.89 dB at worst (ss, 1.98 V, -40 C), the noise figure 4.92 dB (ff, 1.62 V, 85 C), K 1.77 and S21 14.9 dB. The error amplifiers hold each stage current within 4.6 % between 1.62 and 1.98 V (benches/review/stages.sp, `make review`), and each amplifier's loop is a row of its own. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.08 dB against 4 dB, and IIP3 on the model is -10.4 dBm at tt against -8 dBm. What is not met stands in signoff/pending with its reason: the two stretch rows, the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the time of the fresh-clone CI. Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4).
 
-From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 21820 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 19.6 dB at tt, 19.9 dB at ss and 18.5 dB at ff against the 18 dB of row core_gain, and that run ends in SIGNOFF PASS.
+From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 25068 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 20.3 dB at tt, 22.2 dB at ss and 18.2 dB at ff against the 18 dB of row core_gain, and that run ends in SIGNOFF PASS.
 
 ## Pins
 

@@ -75,3 +75,15 @@ With unit fingers in the NMOS mirrors from iref to the masters, S21 at 500 MHz h
 ## Boost switches at mid-rail
 
 The first pre boosts switched the boosted diodes at their drains, near 0.9 V, and the boost sources through narrow switches. The drops there left vbp2 and the returns some tens of mV off their final levels when pre ended, and the 21 kohm filter on vbp2 and the 60 pF returns took 100 ns or more to recover, which showed as a slow tail in the wake tone. The boost switches now sit at the rails and are wide, and vbp2's filter was removed because rg2 and cc2 already filter MP2's gate.
+
+## PMOS sources out of saturation at the hot, low-supply crossing with low passives
+
+At ss with low passives, 1.62 V and 85 C the unit current is about twice that of the ss corner, because RB is low and the carriers slow. n2 then sits at 1.18 V and y at 1.23 V, which left MP2 0.43 V against a saturation voltage of 0.43 V and MP3 0.37 V against 0.41 V. Their gm/gds fell to 4.7 and 3.5, stages 2 and 3 lost 1.8 and 3.2 dB of gain, and S21 at 500 MHz dropped to 14.70 dB there against 18.27 dB at ss, -40 C and 1.98 V. The spread of 3.57 dB over the corners and crossings was outside the 3 dB row. The figures of the point are from scratch runs on the schematic with the sign-off command's corner headers, and the spread from `signoff run benches/crossings/spread.toml --only spec,goals` on the drawn core.
+
+A PMOS of the same current and length with more width has a lower saturation voltage, so the fix widens the units of both lines, masters and replicas with them. Widening raises MP2's gm, which is a transconductor in the push-pull stage, and with it the loop gain at the cold corners, where S11 has the least room. Four changes were tried in scratch runs on the schematic:
+- both lines in 8 um units gave a spread of 2.44 dB but S11 of -8.16 dB at ss, -40 C and 1.98 V, over the -9 dB row;
+- MP3's line alone in units of two 4 um fingers gave 2.95 dB, too close to the row for the drawn core's wiring;
+- both lines in units of two 4 um fingers with R2 of ten units held S11, but row core_gain of the drawn core read 17.6 dB at ff, under its 18 dB;
+- MP2's line in 6 um units and MP3's in two 4 um fingers, with R2 of nine units, is the present design.
+
+MP2 and MP3 now keep 70 and 68 mV over saturation at the same point, at gm/gds of 8.4 and 9.0 (schematic, scratch run). The drawn core grew from 21820 to 25068 um2, because MP3 and MP3X take 27 more fingers, MP2's fingers are 6 um, and MP2 stands 9.6 um clear of MP1 for the risers at the left end of the rows.

@@ -21,7 +21,7 @@ lna_bias turns the reference current, en and low_gain into every bias line and c
 
 ## Design
 
-The iref diode, a finger of 8 um by 0.6 um, feeds three NMOS sinks of two such fingers. Each sink draws its current from a PMOS master of two fingers in the shape of the core devices on its line (16 um fingers for MP1, 4 um for MP2, MP3 and the replicas). The sinks of vbp1 and vbp2 are 8.25 and 7.75 um wide a finger, so that stage 1 runs at 1.03 and stage 2 at 0.97 of the unit current; these two values set the loop gain between S11 at -40 C and 1.98 V on one side and the noise figure at 85 C and 1.62 V and the core's gain at ff on the other. The long mirror fingers keep the stage currents' spread under mismatch small: in a scratch run of 16 seeds at tt, in which only these fingers differed, the sigma of S21 at 500 MHz fell from 0.63 dB with unit fingers to 0.25 dB.
+The iref diode, a finger of 8 um by 0.6 um, feeds three NMOS sinks of two such fingers. Each sink draws its current from a PMOS master of two units in the shape of the core devices on its line: one 16 um finger a unit for MP1, one 6 um finger for MP2 and vret1's replica, and two 4 um fingers for MP3 and vret2's replica. The sinks of vbp1 and vbp2 are 8.25 and 7.75 um wide a finger, so that stage 1 runs at 1.03 and stage 2 at 0.97 of the unit current; these two values set the loop gain between S11 at -40 C and 1.98 V on one side and the noise figure at 85 C and 1.62 V and the core's gain at ff on the other. The long mirror fingers keep the stage currents' spread under mismatch small: in a scratch run of 16 seeds at tt, in which only these fingers differed, the sigma of S21 at 500 MHz fell from 0.63 dB with unit fingers to 0.25 dB.
 
 No master is a diode. A PMOS source whose master is a diode sees a drain-source voltage that moves one for one with vdd while the master's does not, and at L = 0.18 um the stage currents moved about 20 % between 1.62 and 1.98 V. Each master's drain (md1, md2, md3) is instead held by an error amplifier at the level of its slaves' drains, and the amplifier's output is the line itself:
 
@@ -31,9 +31,9 @@ No master is a diode. A PMOS source whose master is a diode sees a drain-source 
 | vbp2 | MP2, the timer, vret1's replica | vret2, at n2's level | vret2's replica, fed from vbp3m |
 | vbp3m | MP3, the level-shift and buffer masters, vret2's replica | iref | the reference |
 
-No target is fed from its own line. A target that falls with its line leaves a second state in which the line sits at vdd with its amplifier dead, and the first cut, which took vret1 and vret2 from vbp2, found such a state at 1.62 V. Each amplifier is a five-transistor amplifier on an eighth of a unit current, with its NMOS pair in weak inversion, since the inputs sit only one NMOS VGS above vss,, sized so that the pair stays saturated at ss and 1.62 V. The line's capacitance is each loop's dominant pole: the core's bypass for vbp1 and vbp2, and a PMOS capacitor of 2.8 pF at tt on vbp3m, which sits ahead of the filter. The loop's stability is a row of its own at every corner in both ranges (bench loops).
+No target is fed from its own line. A target that falls with its line leaves a second state in which the line sits at vdd with its amplifier dead, and the first cut, which took vret1 and vret2 from vbp2, found such a state at 1.62 V. Each amplifier is a five-transistor amplifier on an eighth of a unit current, with its NMOS pair in weak inversion, since the inputs sit only one NMOS VGS above vss,, sized so that the pair stays saturated at ss and 1.62 V. The line's capacitance is each loop's dominant pole: the core's bypass for vbp1 and vbp2, and a PMOS capacitor of 2.3 pF at tt on vbp3m, which sits ahead of the filter. The loop's stability is a row of its own at every corner in both ranges (bench loops).
 
-vbp3 reaches the core through a filter of 21.9 kohm, which with the core's 5.6 pF bypass puts the line corner at 1.3 MHz at tt (23.4 kohm, 6.0 pF and 1.1 MHz at ss), so the noise of the reference and the amplifier stays off MP3; a transmission gate shorts it while pre is high. MP2's gate is fed through rg2 in the core, so vbp2 needs no filter. One-finger copies from vbp3m feed the level-shift master (a unit NMOS over four load units), the buffer's sink master and vret2's replica; a copy from vbp2 feeds vret1's. Each replica is a one-unit diode in the shape of the device its return faces, with 176 fingers of NMOS capacitor on each return, 106 pF at its bias at tt, ss and ff. With half of that the returns, at 30 ohm against R1's 84 ohm at 100 MHz, raised the loop gain at the band's low edge and S11 there with it. During the boosts the twelve extra master units on vbp1 slew 9.4 pF at tt and 10.5 pF at ss, the sum of the line bypass, MP1's gate and cc1, and vyp's NMOS capacitor gives 7.4 pF at y's level. These values are from `signoff sim benches/review/review.toml caps` at each corner.
+vbp3 reaches the core through a filter of 21.9 kohm, which with the core's 4.6 pF bypass puts the line corner at 1.6 MHz at tt (23.4 kohm, 5.1 pF and 1.3 MHz at ss), so the noise of the reference and the amplifier stays off MP3; a transmission gate shorts it while pre is high. MP2's gate is fed through rg2 in the core, so vbp2 needs no filter. One-unit copies from vbp3m feed the level-shift master (a unit NMOS over four load units), the buffer's sink master and vret2's replica; a copy from vbp2 feeds vret1's. Each replica is a one-unit diode in the shape of the device its return faces, with 176 fingers of NMOS capacitor on each return, 106 pF at its bias at tt, ss and ff. With half of that the returns, at 30 ohm against R1's 84 ohm at 100 MHz, raised the loop gain at the band's low edge and S11 there with it. During the boosts the twelve extra master units on vbp1 slew 9.4 pF at tt and 10.5 pF at ss, the sum of the line bypass, MP1's gate and cc1, and vyp's NMOS capacitor gives 7.4 pF at y's level. These values are from `signoff sim benches/review/review.toml caps` at each corner.
 
 The enable buffer is three inverters; pd is the last. While pd is high, PMOS switches hold every PMOS line and master at vdd and NMOS switches hold iref, vbnl, vbnb and the returns at vss.
 
