@@ -24,7 +24,7 @@ xcbp2 rail gbp2 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.
 vgbp3 gbp3 0 dc 0 ac 1
 xcbp3 rail gbp3 rail rail sky130_fd_pr__pfet_01v8 l=4 w=240 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 vgm3 gm3 0 dc 0 ac 1
-xcm3 rail gm3 rail rail sky130_fd_pr__pfet_01v8 l=4 w=120 nf=6 ad=17.4 as=20.3 pd=121.74 ps=142.03
+xcm3 rail gm3 rail rail sky130_fd_pr__pfet_01v8 l=4 w=160 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61
 
 * mp1 and mp2 with their drains held at n1 and n2
 vgp1 gp1 0 dc 0 ac 1

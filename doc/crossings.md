@@ -12,46 +12,46 @@ Before the corners count as closed, the benches run once outside CI at the cross
 <!-- crossings -->
 | Figure | Budget | ss_cold_low_passives | ff_hot_low_supply | ff_hot_high_passives | ss_cold_high_supply |
 |---|---|---|---|---|---|
-| S21, 100 to 900 MHz, high range | at least 14 dB | 16.3 dB | 14.9 dB | 15.3 dB | 16.9 dB |
-| S11, 100 to 900 MHz, high range | at most -10 dB | -12.5 dB | -14.9 dB | -15.4 dB | -9.89 dB |
-| Rollett K, 10 MHz to 10 GHz | at least 2 | 2.87 | 3.07 | 1.93 | 1.77 |
-| abs(Delta), 10 MHz to 10 GHz | at most 0.5 | 0.312 | 0.279 | 0.283 | 0.316 |
-| Noise figure, 200 to 900 MHz | at most 4.6 dB | 3.69 dB | 4.92 dB | 4.52 dB | 3.3 dB |
-| Gain of a -30 dBm tone at 500 MHz, transient |  | 16.8 dB | 15.7 dB | 16.9 dB | 18.1 dB |
-| Wake-up to within 0.5 dB | at most 200 ns | 100 ns | 73.2 ns | 162 ns | 146 ns |
-| Wake-up after a 90 ns sleep |  | 88.2 ns | 72 ns | 153 ns | 148 ns |
-| Tone gain after a 0.6 V step at the input |  | 16.8 dB | 15.7 dB | 16.9 dB | 18.1 dB |
-| Input P1dB at 500 MHz, high range | at least -25 dBm | -21.8 dBm | -20.8 dBm | -21.4 dBm | -23.5 dBm |
-| Input P1dB at 500 MHz, low range | at least -15 dBm | -13 dBm | -10 dBm | -10.2 dBm | -13.4 dBm |
-| S21 step between the ranges at 500 MHz | 10 to 14 dB | 12.6 dB | 13.1 dB | 12 dB | 11.4 dB |
-| Smallest range step, 100 to 900 MHz | at least 10 dB | 12.2 dB | 12.9 dB | 11.6 dB | 10.7 dB |
-| Largest range step, 100 to 900 MHz | at most 14 dB | 13.1 dB | 13.2 dB | 12.4 dB | 12.2 dB |
-| S11, 100 to 900 MHz, low range | at most -10 dB | -17.6 dB | -16.7 dB | -14 dB | -17.3 dB |
-| Rollett K, low range | at least 2 | 19.4 | 19.8 | 14.8 | 14.5 |
-| abs(Delta), low range | at most 0.5 | 0.289 | 0.261 | 0.266 | 0.293 |
-| Tone settled after a low_gain edge |  | 102 ns | 66.9 ns | 8.57 ns | 35.5 ns |
-| Active supply current, high range |  | 13.4 mA | 15.2 mA | 10.1 mA | 8.98 mA |
-| Active supply current, low range |  | 10.2 mA | 11.4 mA | 7.46 mA | 6.74 mA |
-| Power-down supply current, ff and 85 C |  | 0.125 uA | 0.705 uA | 1.35 uA | 0.307 uA |
-| Reference start from zero current |  | 78.6 ns | 62.3 ns | 137 ns | 125 ns |
-| Overshoot of vbp1's loop, high range |  | 0.155 % | 0.298 % | 0.402 % | 0.218 % |
-| Overshoot of vbp2's loop, high range |  | 0.0704 % | 0.24 % | 0.0942 % | 0.0586 % |
-| Overshoot of vbp3m's loop, high range |  | 9.41 % | 3.88 % | 11.4 % | 15.2 % |
-| Overshoot of vbp1's loop, low range |  | 0.157 % | 0.29 % | 0.413 % | 0.226 % |
-| Overshoot of vbp2's loop, low range |  | 0.00448 % | 0.178 % | 0.0823 % | 0.0332 % |
-| Overshoot of vbp3m's loop, low range |  | 9.41 % | 3.87 % | 11.4 % | 15.2 % |
-| S21, 100 to 900 MHz, high range, over supply and temperature | at least 14 dB | 13.6 dB (temp=85 vdd=1.62) | 14.9 dB (temp=85 vdd=1.62) | 14.8 dB (temp=85 vdd=1.62) | 15.5 dB (temp=85 vdd=1.62) |
-| S11, 100 to 900 MHz, high range, over supply and temperature | at most -10 dB | -10.1 dB (temp=-40 vdd=1.98) | -12.3 dB (temp=-40 vdd=1.98) | -13 dB (temp=-40 vdd=1.98) | -9.89 dB (temp=-40 vdd=1.98) |
-| Rollett K, over supply and temperature | at least 2 | 2.45 (temp=-40 vdd=1.98) | 2.26 (temp=-40 vdd=1.98) | 1.62 (temp=-40 vdd=1.98) | 1.77 (temp=-40 vdd=1.98) |
-| abs(Delta), over supply and temperature | at most 0.5 | 0.312 (temp=-40 vdd=1.62) | 0.304 (temp=-40 vdd=1.98) | 0.291 (temp=85 vdd=1.62) | 0.323 (temp=-40 vdd=1.62) |
-| Noise figure, 200 to 900 MHz, over supply and temperature | at most 4.6 dB | 4.97 dB (temp=85 vdd=1.62) | 4.92 dB (temp=85 vdd=1.62) | 4.64 dB (temp=85 vdd=1.62) | 4.49 dB (temp=85 vdd=1.62) |
-| S21 step at 500 MHz, over supply and temperature | 10 to 14 dB | 11.9 dB (temp=-40 vdd=1.98) | 11.7 dB (temp=-40 vdd=1.98) | 11.1 dB (temp=-40 vdd=1.98) | 11.4 dB (temp=-40 vdd=1.98) |
-| Smallest range step, over supply and temperature | at least 10 dB | 11.4 dB (temp=-40 vdd=1.98) | 11.4 dB (temp=-40 vdd=1.98) | 10.7 dB (temp=-40 vdd=1.98) | 10.7 dB (temp=-40 vdd=1.98) |
-| Largest range step, over supply and temperature | at most 14 dB | 15.4 dB (temp=85 vdd=1.62) | 13.2 dB (temp=85 vdd=1.62) | 12.5 dB (temp=85 vdd=1.62) | 13 dB (temp=85 vdd=1.62) |
-| S11, low range, over supply and temperature | at most -10 dB | -13.4 dB (temp=85 vdd=1.62) | -16 dB (temp=-40 vdd=1.98) | -13.4 dB (temp=85 vdd=1.62) | -12.5 dB (temp=85 vdd=1.62) |
-| Rollett K, low range, over supply and temperature | at least 2 | 18.2 (temp=85 vdd=1.98) | 18.9 (temp=85 vdd=1.98) | 14.8 (temp=85 vdd=1.98) | 14 (temp=85 vdd=1.98) |
-| abs(Delta), low range, over supply and temperature | at most 0.5 | 0.291 (temp=85 vdd=1.98) | 0.29 (temp=-40 vdd=1.98) | 0.275 (temp=85 vdd=1.62) | 0.3 (temp=85 vdd=1.62) |
-| Tone settled after a low_gain edge, over supply and temperature |  | 166 ns (temp=85 vdd=1.62) | 66.9 ns (temp=85 vdd=1.62) | 63.6 ns (temp=-40 vdd=1.62) | 120 ns (temp=85 vdd=1.62) |
+| S21, 100 to 900 MHz, high range | at least 14 dB | 16.6 dB | 15.2 dB | 15.5 dB | 17.1 dB |
+| S11, 100 to 900 MHz, high range | at most -10 dB | -11.6 dB | -14.9 dB | -14.4 dB | -9.72 dB |
+| Rollett K, 10 MHz to 10 GHz | at least 2 | 2.81 | 3.03 | 1.93 | 1.69 |
+| abs(Delta), 10 MHz to 10 GHz | at most 0.5 | 0.316 | 0.283 | 0.284 | 0.317 |
+| Noise figure, 200 to 900 MHz | at most 4.6 dB | 3.59 dB | 4.8 dB | 4.43 dB | 3.23 dB |
+| Gain of a -30 dBm tone at 500 MHz, transient |  | 17.2 dB | 16 dB | 17 dB | 18.3 dB |
+| Wake-up to within 0.5 dB | at most 200 ns | 97 ns | 72.1 ns | 162 ns | 150 ns |
+| Wake-up after a 90 ns sleep |  | 82.1 ns | 70.2 ns | 156 ns | 143 ns |
+| Tone gain after a 0.6 V step at the input |  | 17.2 dB | 16 dB | 17 dB | 18.3 dB |
+| Input P1dB at 500 MHz, high range | at least -25 dBm | -21.9 dBm | -20.7 dBm | -21.7 dBm | -24 dBm |
+| Input P1dB at 500 MHz, low range | at least -15 dBm | -11.9 dBm | -9.07 dBm | -10.3 dBm | -13.6 dBm |
+| S21 step between the ranges at 500 MHz | 10 to 14 dB | 12.4 dB | 13 dB | 12.1 dB | 11.5 dB |
+| Smallest range step, 100 to 900 MHz | at least 10 dB | 11.9 dB | 12.7 dB | 11.7 dB | 10.7 dB |
+| Largest range step, 100 to 900 MHz | at most 14 dB | 13.1 dB | 13.4 dB | 12.7 dB | 12.5 dB |
+| S11, 100 to 900 MHz, low range | at most -10 dB | -17.4 dB | -16.8 dB | -13.8 dB | -16.9 dB |
+| Rollett K, low range | at least 2 | 23 | 23.2 | 17.1 | 16.8 |
+| abs(Delta), low range | at most 0.5 | 0.293 | 0.265 | 0.267 | 0.294 |
+| Tone settled after a low_gain edge |  | 63.4 ns | 7.26 ns | 6.49 ns | 33 ns |
+| Active supply current, high range |  | 13.4 mA | 15.2 mA | 10 mA | 8.93 mA |
+| Active supply current, low range |  | 10.1 mA | 11.3 mA | 7.41 mA | 6.67 mA |
+| Power-down supply current, ff and 85 C |  | 0.124 uA | 0.727 uA | 1.38 uA | 0.309 uA |
+| Reference start from zero current |  | 73.8 ns | 71.8 ns | 150 ns | 159 ns |
+| Overshoot of vbp1's loop, high range |  | 0.155 % | 0.299 % | 0.403 % | 0.218 % |
+| Overshoot of vbp2's loop, high range |  | 0.0462 % | 0.133 % | 0.118 % | 0.0542 % |
+| Overshoot of vbp3m's loop, high range |  | 15.8 % | 9.48 % | 15.3 % | 19.7 % |
+| Overshoot of vbp1's loop, low range |  | 0.157 % | 0.292 % | 0.414 % | 0.227 % |
+| Overshoot of vbp2's loop, low range |  | 0.0226 % | 0.0828 % | 0.107 % | 0.0293 % |
+| Overshoot of vbp3m's loop, low range |  | 15.8 % | 9.48 % | 15.3 % | 19.6 % |
+| S21, 100 to 900 MHz, high range, over supply and temperature | at least 14 dB | 15 dB (temp=85 vdd=1.62) | 15.2 dB (temp=85 vdd=1.62) | 15 dB (temp=85 vdd=1.62) | 15.9 dB (temp=85 vdd=1.62) |
+| S11, 100 to 900 MHz, high range, over supply and temperature | at most -10 dB | -9.75 dB (temp=-40 vdd=1.98) | -12.5 dB (temp=-40 vdd=1.98) | -12.8 dB (temp=85 vdd=1.62) | -9.72 dB (temp=-40 vdd=1.98) |
+| Rollett K, over supply and temperature | at least 2 | 2.44 (temp=-40 vdd=1.98) | 2.32 (temp=-40 vdd=1.98) | 1.6 (temp=-40 vdd=1.98) | 1.69 (temp=-40 vdd=1.98) |
+| abs(Delta), over supply and temperature | at most 0.5 | 0.319 (temp=85 vdd=1.62) | 0.3 (temp=-40 vdd=1.98) | 0.293 (temp=-40 vdd=1.62) | 0.324 (temp=-40 vdd=1.62) |
+| Noise figure, 200 to 900 MHz, over supply and temperature | at most 4.6 dB | 4.75 dB (temp=85 vdd=1.62) | 4.8 dB (temp=85 vdd=1.62) | 4.55 dB (temp=85 vdd=1.62) | 4.37 dB (temp=85 vdd=1.62) |
+| S21 step at 500 MHz, over supply and temperature | 10 to 14 dB | 11.9 dB (temp=-40 vdd=1.98) | 11.8 dB (temp=-40 vdd=1.98) | 11.3 dB (temp=-40 vdd=1.98) | 11.5 dB (temp=-40 vdd=1.98) |
+| Smallest range step, over supply and temperature | at least 10 dB | 11.3 dB (temp=-40 vdd=1.98) | 11.5 dB (temp=-40 vdd=1.98) | 10.9 dB (temp=-40 vdd=1.98) | 10.7 dB (temp=-40 vdd=1.98) |
+| Largest range step, over supply and temperature | at most 14 dB | 14.4 dB (temp=85 vdd=1.62) | 13.4 dB (temp=85 vdd=1.62) | 12.8 dB (temp=85 vdd=1.62) | 13.3 dB (temp=85 vdd=1.62) |
+| S11, low range, over supply and temperature | at most -10 dB | -14.4 dB (temp=85 vdd=1.62) | -16 dB (temp=-40 vdd=1.98) | -13.1 dB (temp=85 vdd=1.62) | -12.3 dB (temp=85 vdd=1.62) |
+| Rollett K, low range, over supply and temperature | at least 2 | 21.6 (temp=85 vdd=1.98) | 22.1 (temp=85 vdd=1.98) | 17.1 (temp=85 vdd=1.98) | 16.4 (temp=85 vdd=1.98) |
+| abs(Delta), low range, over supply and temperature | at most 0.5 | 0.296 (temp=85 vdd=1.62) | 0.285 (temp=-40 vdd=1.98) | 0.276 (temp=85 vdd=1.62) | 0.302 (temp=85 vdd=1.62) |
+| Tone settled after a low_gain edge, over supply and temperature |  | 216 ns (temp=85 vdd=1.62) | 24.2 ns (temp=-40 vdd=1.62) | 60.5 ns (temp=-40 vdd=1.98) | 56.5 ns (temp=85 vdd=1.62) |
 <!-- end crossings -->
 
 The spread of S21 at 500 MHz is judged over every corner and crossing that bears on it at once, by `signoff run benches/crossings/spread.toml --only spec,goals`, which `make crossings` runs after the table above. Its configuration holds tt, ss and ff and the two crossings of passives against transistors (ss with low passives and ff with high passives), each at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, and its goal s21_spread_crossings_db asks for at most 3 dB from its lowest place to its highest. The table below was written by ibawave.results from that run.
@@ -59,7 +59,7 @@ The spread of S21 at 500 MHz is judged over every corner and crossing that bears
 <!-- spread -->
 | Figure | Lowest | Highest | Spread |
 |---|---|---|---|
-| S21 at 500 MHz, over the corners and crossings, 1.62 to 1.98 V and -40 to 85 C | 14.7 dB (ss_low_passives temp=85 vdd=1.62) | 18.3 dB (ss temp=-40 vdd=1.98) | 3.57 dB |
+| S21 at 500 MHz, over the corners and crossings, 1.62 to 1.98 V and -40 to 85 C | 16 dB (ss_low_passives temp=85 vdd=1.62) | 18.5 dB (ss temp=-40 vdd=1.98) | 2.52 dB |
 <!-- end spread -->
 
 ## Misses

@@ -31,7 +31,7 @@ No master is a diode. A PMOS source whose master is a diode sees a drain-source 
 | vbp2 | MP2, the timer, vret1's replica | vret2, at n2's level | vret2's replica, fed from vbp3m |
 | vbp3m | MP3, the level-shift and buffer masters, vret2's replica | iref | the reference |
 
-No target is fed from its own line. A target that falls with its line leaves a second state in which the line sits at vdd with its amplifier dead, and the first cut, which took vret1 and vret2 from vbp2, found such a state at 1.62 V. Each amplifier is a five-transistor amplifier on an eighth of a unit current, with its NMOS pair in weak inversion, since the inputs sit only one NMOS VGS above vss,, sized so that the pair stays saturated at ss and 1.62 V. The line's capacitance is each loop's dominant pole: the core's bypass for vbp1 and vbp2, and a PMOS capacitor of 2.3 pF at tt on vbp3m, which sits ahead of the filter. The loop's stability is a row of its own at every corner in both ranges (bench loops).
+No target is fed from its own line. A target that falls with its line leaves a second state in which the line sits at vdd with its amplifier dead, and the first cut, which took vret1 and vret2 from vbp2, found such a state at 1.62 V. Each amplifier is a five-transistor amplifier on an eighth of a unit current, with its NMOS pair in weak inversion, since the inputs sit only one NMOS VGS above vss,, sized so that the pair stays saturated at ss and 1.62 V. The line's capacitance is each loop's dominant pole: the core's bypass for vbp1 and vbp2, and a PMOS capacitor of 3.1 pF at tt on vbp3m, which sits ahead of the filter. The loop's stability is a row of its own at every corner in both ranges (bench loops).
 
 vbp3 reaches the core through a filter of 21.9 kohm, which with the core's 4.6 pF bypass puts the line corner at 1.6 MHz at tt (23.4 kohm, 5.1 pF and 1.3 MHz at ss), so the noise of the reference and the amplifier stays off MP3; a transmission gate shorts it while pre is high. MP2's gate is fed through rg2 in the core, so vbp2 needs no filter. One-unit copies from vbp3m feed the level-shift master (a unit NMOS over four load units), the buffer's sink master and vret2's replica; a copy from vbp2 feeds vret1's. Each replica is a one-unit diode in the shape of the device its return faces, with 176 fingers of NMOS capacitor on each return, 106 pF at its bias at tt, ss and ff. With half of that the returns, at 30 ohm against R1's 84 ohm at 100 MHz, raised the loop gain at the band's low edge and S11 there with it. During the boosts the twelve extra master units on vbp1 slew 9.4 pF at tt and 10.5 pF at ss, the sum of the line bypass, MP1's gate and cc1, and vyp's NMOS capacitor gives 7.4 pF at y's level. These values are from `signoff sim benches/review/review.toml caps` at each corner.
 
