@@ -4,10 +4,10 @@
 xfollower vdd y out out sky130_fd_pr__nfet_01v8 l=0.15 w=98 nf=14 ad=14.21 as=16.24 pd=102.06 ps=116.64 $ 14 fingers of 7 um, where the model's vgs stops falling with finger width; no wider, so that y is loaded no more than by the first circuit's follower
 
 * antiphase sink
-* the gate follows n2 above a corner near 10 mhz and sits at vbnb below it, so the sink pulls harder
+* the gate follows n2 above a corner near 24 mhz and sits at vbnb below it, so the sink pulls harder
 * as out falls. the same rc filters the noise of vbnb out of the band.
 xsink out gate vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ 40 fingers of the unit nmos at vbnb, about 2.1 ma at tt; more current raises the follower's vgs and costs swing
-xcouple n2 gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pf, about 15 times the load that the sink's gate puts on n2; bottom plate on the gate, away from n2
+xcouple n2 gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pf, about 7 times the load that the sink's gate puts on n2, so the sink takes some 0.88 of n2's swing; at 2 pf the fuller drive cost the model's iip3 2.3 db at tt. bottom plate on the gate, away from n2
 xfeed vbnb gate vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5.9 kohm at tt
 
 * well junctions
