@@ -411,5 +411,5 @@ plan; rows W1 to W6 were met while the low range was rebuilt and the core drawn 
    * - Z5
      - At ss with low passives, 1.62 V and 85 C, MP2 and MP3 left saturation, and S21 at 500 MHz spread 3.57 dB.
      - moderate
-     - Wider units on MP2's and MP3's lines; 2.52 dB.
+     - Wider MP2 and MP3 units, an eight-finger vbp3m capacitor and 1 pF of buffer coupling; 2.60 dB.
      - goal s21_spread_crossings_db

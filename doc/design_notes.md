@@ -86,4 +86,4 @@ A PMOS of the same current and length with more width has a lower saturation vol
 - both lines in units of two 4 um fingers with R2 of ten units held S11, but row core_gain of the drawn core read 17.6 dB at ff, under its 18 dB;
 - MP2's line in 6 um units and MP3's in two 4 um fingers, with R2 of nine units, is the present design.
 
-MP2 and MP3 now keep 70 and 68 mV over saturation at the same point, at gm/gds of 8.4 and 9.0 (schematic, scratch run). The wider master on vbp3m gave that line's loop more gain, and the first crossings run on the new core put its overshoot at 19.7 % at ss with high passives, -40 C and 1.98 V, against its 20 % row. vbp3m's PMOS capacitor went from six fingers to eight, which brought it to 13.5 % in a scratch run of the loops bench at that crossing. The drawn core grew from 21820 to 25068 um2, because MP3 and MP3X take 27 more fingers, MP2's fingers are 6 um, and MP2 stands 9.6 um clear of MP1 for the risers at the left end of the rows.
+MP2 and MP3 now keep 70 and 68 mV over saturation at the same point, at gm/gds of 8.4 and 9.0 (schematic, scratch run). The wider master on vbp3m gave that line's loop more gain, and the first crossings run on the new core put its overshoot at 19.7 % at ss with high passives, -40 C and 1.98 V, against its 20 % row. vbp3m's PMOS capacitor went from six fingers to eight, which brought it to 13.5 % in a scratch run of the loops bench at that crossing. The wider MP2 also raised stage 2's gain and lowered stage 3's, so n2 swung more for the same swing at y, and the buffer's sink, AC-coupled to n2, was driven harder. The chain model's IIP3 at tt fell from -9.7 to -10.4 dBm on the schematic, a listed miss made worse, so the buffer's coupling capacitor was halved to 1 pF, which gives -8.2 dBm (doc/lna_buffer.md). The drawn core grew from 21820 to 25068 um2, because MP3 and MP3X take 27 more fingers, MP2's fingers are 6 um, and MP2 stands 9.6 um clear of MP1 for the risers at the left end of the rows.

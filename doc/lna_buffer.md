@@ -23,7 +23,7 @@ The antiphase sink was chosen over a flipped voltage follower, by reasoning and 
 |---|---|---|
 | xfollower | nfet_01v8, L 0.15 um, 14 fingers of 7 um | The model's VGS stops falling with finger width near 7 um, 15 to 25 mV below that of 2 um fingers of the same total width. The width is held so that y is loaded no more than by the first circuit's follower. |
 | xsink | nfet_01v8, L 0.15 um, 40 fingers of 2 um | Forty copies of the unit NMOS that sets vbnb, so its current follows the constant-gm reference. More current raises the follower's VGS and costs swing. |
-| xcouple | cap_mim_m3_1, 31.6 um by 31.6 um | 2 pF, about 15 times the load that the sink's gate puts on n2. The top plate is on n2, so the bottom plate's parasitic sits on the gate. |
+| xcouple | cap_mim_m3_1, 22.4 um by 22.4 um | 1 pF, about 7 times the load that the sink's gate puts on n2, so the sink takes about 0.88 of n2's swing. With 2 pF the fuller drive lowered the chain model's IIP3. The top plate is on n2, so the bottom plate's parasitic sits on the gate. |
 | xfeed | res_high_po, W 0.35 um, L 5 um | About 5.9 kohm at tt. It feeds vbnb to the gate and sets the corner with xcouple. |
 | xwell | pw2dn diode, 120 um sidewall | p-well to deep n-well junction at out, about 33 fF. See the design notes on the diode model. |
 | xdeep | ps2dn diode, 182 um2, 54 um | Deep n-well of 14 um by 13 um to substrate. |
@@ -35,9 +35,9 @@ The antiphase sink was chosen over a flipped voltage follower, by reasoning and 
 
 Out sits one VGS of the follower below y. With y at 1.06 V at tt, out settles at 0.285 V, and the follower carries 2.13 mA at a VGS of 0.774 V. The sink's gate sits at vbnb, so its 40 fingers run at the unit's gate voltage, but with their drain at out rather than at vbnb they carry 28 unit currents at tt, not 40. Channel-length modulation at L 0.15 um takes the difference.
 
-Above the corner of xcouple and xfeed the sink's gate follows n2. A rise of y raises the follower's current and lowers the sink's, and both changes push current into the load. The gain from y to the load is therefore higher than a follower's alone. It is -3.73 dB at tt with n2 at 1/2.5 of y and -4.34 dB at 1/3.5, the weakest ratio the core is expected to give. The same corner, 10.5 MHz at tt, filters the noise of vbnb, which by first-order calculation reaches the sink about 25 dB down at 200 MHz.
+Above the corner of xcouple and xfeed the sink's gate follows n2. A rise of y raises the follower's current and lowers the sink's, and both changes push current into the load. The gain from y to the load is therefore higher than a follower's alone. It is -3.85 dB at tt with n2 at 1/2.5 of y and -4.44 dB at 1/3.5, the weakest ratio the core is expected to give. The same corner, 20.8 MHz at tt, filters the noise of vbnb, which by first-order calculation reaches the sink about 20 dB down at 200 MHz.
 
-The buffer loads y with 62.3 fF at tt. A scratch AC run of the follower alone at its tt operating point puts 24 fF between gate and drain, which out does not bootstrap, and 95 fF between the gate and the source and body, which out bootstraps by the stage's gain, leaving about a third. The rest is the 5 fF wire estimate. The buffer loads n2 with 137 fF through xcouple, of which the sink's own gate capacitance at its operating point is 62 fF in a scratch run at tt.
+The buffer loads y with 63.1 fF at tt. A scratch AC run of the follower alone at its tt operating point puts 24 fF between gate and drain, which out does not bootstrap, and 95 fF between the gate and the source and body, which out bootstraps by the stage's gain, leaving about a third. The rest is the 5 fF wire estimate. The buffer loads n2 with 131 fF through xcouple, of which the sink's own gate capacitance at its operating point is 62 fF in a scratch run at tt.
 
 Under a large tone the stage clips at the bottom of out's swing. As y falls, out falls toward vss while the sink must take the load current, and the sink leaves saturation when out comes within its VDS at saturation of vss. Out's level is y less the follower's VGS, and at ss, -40 C that VGS is 0.82 V, near the threshold of the kit's NMOS. The swing therefore depends on y's level far more than on the follower's width (see The level of y).
 
@@ -57,7 +57,7 @@ At ss the sum exceeds the 1.55 V budget by 57 mV. The core places y at 1.00 V at
 
 While the amplifier sleeps, lna_core holds y at vss and lna_bias pulls vbnb to vss, so the follower and the sink are both off. xfeed takes the sink's gate to vss with vbnb. The divider then sets out. Its upper stack is a long diode-connected NMOS and its lower stack a long NMOS in triode, both with their gates at vdd, so the sleep level follows the NMOS threshold as the working level does. The sleep level also rises with vdd, and the working level does not, so the ratio of 11 devices over 3 is set by ss at 1.98 V and -40 C, where out asleep is 0.137 V against 0.188 V awake. The divider draws 0.33 uA asleep at ff and 85 C, and at most 0.36 uA awake in the runs below.
 
-On wake, y, n2 and vbnb rise, and the follower drives out upward by the difference between the two levels. The sink's gate receives n2's rise through xcouple at once and then settles to vbnb with the time constant of the coupling corner, about 15 ns at tt. The 1 nF then recovers through 50 ohm and the follower's output resistance. Until it does, the follower carries extra current and the tone's gain is off, so a larger step takes longer to settle.
+On wake, y, n2 and vbnb rise, and the follower drives out upward by the difference between the two levels. The sink's gate receives n2's rise through xcouple at once and then settles to vbnb with the time constant of the coupling corner, about 8 ns at tt. The 1 nF then recovers through 50 ohm and the follower's output resistance. Until it does, the follower carries extra current and the tone's gain is off, so a larger step takes longer to settle.
 
 ## Testbench
 
@@ -104,55 +104,55 @@ Every figure below is from the schematic, one run of the deck each through `sign
 
 | Figure | tt, 1.8 V, 27 C | ss, 1.62 V, -40 C | ff, 1.98 V, 85 C |
 |---|---|---|---|
-| buffer_gain_db | -3.73 | -4.33 | -3.12 |
-| buffer_gain_weak_db | -4.34 | -4.94 | -3.72 |
+| buffer_gain_db | -3.85 | -4.45 | -3.26 |
+| buffer_gain_weak_db | -4.44 | -5.04 | -3.84 |
 | buffer_idd_ma | 2.13 | 1.47 | 2.99 |
 | out_v | 0.285 | 0.178 | 0.417 |
 | follower_vgs_v | 0.774 | 0.821 | 0.731 |
 | sink_vdsat_v | 0.133 | 0.102 | 0.162 |
 | sink_margin_v | 0.148 | 0.074 | 0.250 |
 | follower_margin_v | 1.42 | 1.37 | 1.46 |
-| cin_ff | 62.3 | 66.1 | 58.5 |
-| cn2_ff | 137 | 139 | 139 |
-| coupling_corner_mhz | 10.5 | 8.7 | 13.0 |
-| compress_03_db | -0.72 | -1.47 | -0.28 |
-| compress_04_db | -1.25 | -2.04 | -0.59 |
-| y_p1db_v | 0.353 | 0.233 | 0.499 |
-| buffer_stack_v | 1.402 | 1.405 | 1.402 |
+| cin_ff | 63.1 | 66.8 | 59.6 |
+| cn2_ff | 131 | 133 | 132 |
+| coupling_corner_mhz | 20.8 | 17.2 | 25.9 |
+| compress_03_db | -0.71 | -1.45 | -0.28 |
+| compress_04_db | -1.23 | -2.01 | -0.58 |
+| y_p1db_v | 0.356 | 0.235 | 0.503 |
+| buffer_stack_v | 1.399 | 1.403 | 1.399 |
 | divider_awake_ua | 0.19 | 0.18 | 0.19 |
 | sleep_out_v | 0.125 | 0.098 | 0.152 |
 | sleep_idd_ua | 0.27 | 0.23 | 0.33 |
 | divider_sleep_ua | 0.27 | 0.23 | 0.33 |
-| wake_settle_ns | 31 | 57 | 17 |
+| wake_settle_ns | 29 | 45 | 19 |
 | wake_step_v | 0.159 | 0.080 | 0.265 |
-| wake_lowest_v | 0.055 | 0.034 | 0.088 |
+| wake_lowest_v | 0.066 | 0.038 | 0.107 |
 
 The crossings were run with `--corner ss --at vdd=1.98` and `--corner ff --at vdd=1.62`. The deck keeps each process's y level, because the core's y level does not depend on vdd.
 
 | Figure | ss, 1.98 V, -40 C | ff, 1.62 V, 85 C |
 |---|---|---|
-| buffer_gain_db | -4.21 | -3.30 |
-| buffer_gain_weak_db | -4.82 | -3.92 |
+| buffer_gain_db | -4.32 | -3.44 |
+| buffer_gain_weak_db | -4.91 | -4.04 |
 | buffer_idd_ma | 1.49 | 2.95 |
 | out_v | 0.188 | 0.398 |
 | follower_vgs_v | 0.811 | 0.750 |
 | sink_vdsat_v | 0.102 | 0.162 |
 | sink_margin_v | 0.084 | 0.231 |
 | follower_margin_v | 1.72 | 1.11 |
-| cin_ff | 65.0 | 60.2 |
-| cn2_ff | 139 | 138 |
-| coupling_corner_mhz | 8.7 | 13.0 |
-| compress_03_db | -1.39 | -0.31 |
-| compress_04_db | -1.97 | -0.65 |
-| y_p1db_v | 0.243 | 0.483 |
-| buffer_stack_v | 1.397 | 1.417 |
+| cin_ff | 65.7 | 61.3 |
+| cn2_ff | 133 | 131 |
+| coupling_corner_mhz | 17.2 | 25.9 |
+| compress_03_db | -1.37 | -0.31 |
+| compress_04_db | -1.95 | -0.63 |
+| y_p1db_v | 0.245 | 0.488 |
+| buffer_stack_v | 1.395 | 1.414 |
 | divider_awake_ua | 0.36 | 0.09 |
 | sleep_out_v | 0.137 | 0.113 |
 | sleep_idd_ua | 0.40 | 0.20 |
 | divider_sleep_ua | 0.40 | 0.20 |
-| wake_settle_ns | 65 | 17 |
+| wake_settle_ns | 49 | 19 |
 | wake_step_v | 0.051 | 0.285 |
-| wake_lowest_v | 0.026 | 0.096 |
+| wake_lowest_v | 0.030 | 0.114 |
 
 In every run the gain meets -5.5 dB at tt and -6.0 dB at ss, with n2 at either ratio, and the current stays under 3.4 mA at tt. Out asleep sits below its working level and out never falls below its sleep level after the edges. The supply current asleep is 0.33 uA at ff and 85 C, under 1 uA. The swing does not meet its targets of 0.4 V peak at tt and 0.3 V peak at ss.
 
@@ -165,11 +165,11 @@ The same deck was run with y raised by `--at ylift=0.05` and `--at ylift=0.1`, a
 | Figure | tt, y 1.06 V | tt, y 1.11 V | tt, y 1.16 V | ss, y 1.00 V | ss, y 1.05 V | ss, y 1.10 V |
 |---|---|---|---|---|---|---|
 | out_v | 0.285 | 0.329 | 0.374 | 0.178 | 0.222 | 0.267 |
-| buffer_gain_db | -3.73 | -3.60 | -3.50 | -4.33 | -4.05 | -3.87 |
-| cin_ff | 62.3 | 61.5 | 60.8 | 66.1 | 64.3 | 63.1 |
-| compress_03_db | -0.72 | -0.50 | -0.36 | -1.47 | -1.09 | -0.77 |
-| compress_04_db | -1.25 | -0.96 | -0.72 | -2.04 | -1.68 | -1.33 |
-| y_p1db_v | 0.353 | 0.409 | 0.462 | 0.233 | 0.284 | 0.341 |
+| buffer_gain_db | -3.85 | -3.73 | -3.63 | -4.45 | -4.17 | -3.99 |
+| cin_ff | 63.1 | 62.4 | 61.7 | 66.8 | 65.1 | 63.9 |
+| compress_03_db | -0.71 | -0.50 | -0.36 | -1.45 | -1.09 | -0.78 |
+| compress_04_db | -1.23 | -0.95 | -0.73 | -2.01 | -1.67 | -1.32 |
+| y_p1db_v | 0.356 | 0.410 | 0.463 | 0.235 | 0.286 | 0.341 |
 | sink_margin_v | 0.148 | 0.193 | 0.237 | 0.074 | 0.118 | 0.163 |
 
 Interpolated between these runs, both swing targets are met with y about 40 mV higher at tt and about 65 mV higher at ss than the levels the core now gives. Every 50 mV on y adds about 0.05 V to y_p1db_v. Widening the follower does much less (Design notes, Compression at the bottom of out's swing).
@@ -212,6 +212,10 @@ The stage clips at ss near 0.23 V peak on y. In one scratch transient at ss with
 ### Wake slowed by the sink's gate
 
 With xfeed at L 10.5 um, the coupling corner was 5.9 MHz at tt and 4.9 MHz at ss, a time constant near 30 ns at ss. The gate followed vbnb's slow rise in the bench with that lag, and the tone took 87 ns to settle at ss. xfeed was cut to L 5 um, about 5.9 kohm, which moves the corner to 10.5 MHz at tt and 8.7 MHz at ss and brings the settling to 57 ns at ss.
+
+### Sink drive and the chain's IIP3
+
+With xcouple at 2 pF the sink's gate took nearly all of n2's swing. When MP2 and MP3 were widened for their headroom at the hot, low-supply crossing, stage 2's gain rose and stage 3's fell, so n2 swung more for the same swing at y, and the chain model's IIP3 at tt fell from -9.7 to -10.4 dBm on the schematic. With xcouple at 1.4 pF it was -9.6 dBm and at 1 pF -8.2 dBm, each from one scratch run of the model bench at tt on the schematic. xcouple is now 1 pF, which puts the coupling corner at 20.8 MHz at tt and 17.2 MHz at ss.
 
 ### Well diode model
 
