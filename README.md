@@ -20,36 +20,36 @@ From `signoff run signoff/ibawave.toml` (build/signoff/ibawave/spec/values.csv):
 
 | Figure | tt | Worst corner |
 |---|---|---|
-| S21, 100 to 900 MHz, high range | 16 dB | 15.6 dB (ff) |
-| S11, 100 to 900 MHz, high range | -14.7 dB | -11.4 dB (ss) |
-| Rollett K, 10 MHz to 10 GHz | 2.42 | 1.97 (ss) |
-| abs(Delta), 10 MHz to 10 GHz | 0.294 | 0.323 (ss) |
-| Noise figure, 200 to 900 MHz | 4.08 dB | 4.75 dB (ff) |
+| S21, 100 to 900 MHz, high range | 16.1 dB | 15.6 dB (ff) |
+| S11, 100 to 900 MHz, high range | -14.3 dB | -11 dB (ss) |
+| Rollett K, 10 MHz to 10 GHz | 2.47 | 1.93 (ss) |
+| abs(Delta), 10 MHz to 10 GHz | 0.295 | 0.323 (ss) |
+| Noise figure, 200 to 900 MHz | 4.04 dB | 4.75 dB (ff) |
 | Gain of a -30 dBm tone at 500 MHz, transient | 17.1 dB | 16.4 dB (ff) |
-| Wake-up to within 0.5 dB | 99.3 ns | 137 ns (ss) |
-| Wake-up after a 90 ns sleep | 99.2 ns | 137 ns (ss) |
+| Wake-up to within 0.5 dB | 96.4 ns | 131 ns (ss) |
+| Wake-up after a 90 ns sleep | 96.4 ns | 130 ns (ss) |
 | Tone gain after a 0.6 V step at the input | 17.1 dB | 16.4 dB (ff) |
-| Input P1dB at 500 MHz, high range | -21.6 dBm | -23.9 dBm (ss) |
-| Input P1dB at 500 MHz, low range | -10.5 dBm | -13.9 dBm (ss) |
-| S21 step between the ranges at 500 MHz | 12.2 dB | 11.7 dB (ss) |
-| Smallest range step, 100 to 900 MHz | 11.8 dB | 11.1 dB (ss) |
-| Largest range step, 100 to 900 MHz | 12.8 dB | 12.9 dB (ff) |
-| S11, 100 to 900 MHz, low range | -16.7 dB | -16.1 dB (ss) |
-| Rollett K, low range | 16.6 | 14.9 (ss) |
-| abs(Delta), low range | 0.274 | 0.299 (ss) |
-| Tone settled after a low_gain edge | 21.3 ns | 38.2 ns (ss) |
+| Input P1dB at 500 MHz, high range | -21.8 dBm | -24.2 dBm (ss) |
+| Input P1dB at 500 MHz, low range | -10.6 dBm | -14 dBm (ss) |
+| S21 step between the ranges at 500 MHz | 12.3 dB | 11.8 dB (ss) |
+| Smallest range step, 100 to 900 MHz | 11.8 dB | 11 dB (ss) |
+| Largest range step, 100 to 900 MHz | 12.9 dB | 13.1 dB (ff) |
+| S11, 100 to 900 MHz, low range | -16.5 dB | -15.7 dB (ss) |
+| Rollett K, low range | 19.7 | 17.7 (ss) |
+| abs(Delta), low range | 0.276 | 0.3 (ss) |
+| Tone settled after a low_gain edge | 24.2 ns | 39.2 ns (ss) |
 | Active supply current, high range | 11.7 mA | 11.7 mA (tt) |
-| Active supply current, low range | 8.8 mA | 8.8 mA (tt) |
-| Power-down supply current, ff and 85 C | | 1.33 uA (ff) |
-| Reference start from zero current | 86.3 ns | 139 ns (ss) |
-| Model S21 at 500 MHz against the transistors, size of the error | 0.0625 dB | 0.0636 dB (ss) |
-| IIP3 from the model, tones at 500 and 510 MHz | -10.4 dBm | -13 dBm (ss) |
-| Overshoot of vbp1's loop, high range | 0.243 % | 0.269 % (ff) |
-| Overshoot of vbp2's loop, high range | 0.0495 % | 0.109 % (ss) |
-| Overshoot of vbp3m's loop, high range | 10.4 % | 11.3 % (ss) |
-| Overshoot of vbp1's loop, low range | 0.249 % | 0.26 % (ff) |
-| Overshoot of vbp2's loop, low range | 0.0193 % | 0.0718 % (ss) |
-| Overshoot of vbp3m's loop, low range | 10.4 % | 11.3 % (ss) |
+| Active supply current, low range | 8.72 mA | 8.72 mA (tt) |
+| Power-down supply current, ff and 85 C | | 1.36 uA (ff) |
+| Reference start from zero current | 108 ns | 132 ns (ss) |
+| Model S21 at 500 MHz against the transistors, size of the error | 0.05 dB | 0.0552 dB (ss) |
+| IIP3 from the model, tones at 500 and 510 MHz | -9.13 dBm | -12.2 dBm (ss) |
+| Overshoot of vbp1's loop, high range | 0.243 % | 0.27 % (ff) |
+| Overshoot of vbp2's loop, high range | 0.0428 % | 0.0833 % (ss) |
+| Overshoot of vbp3m's loop, high range | 9.83 % | 10.6 % (ss) |
+| Overshoot of vbp1's loop, low range | 0.242 % | 0.252 % (ff) |
+| Overshoot of vbp2's loop, low range | 0.013 % | 0.05 % (ss) |
+| Overshoot of vbp3m's loop, low range | 9.81 % | 10.6 % (ss) |
 <!-- end results -->
 
 The first table holds the range rows at their worst corner. The low range at tt and ff, from `signoff sim signoff/ibawave.toml range --corner tt,ff --samples 0`:
@@ -73,7 +73,7 @@ The first table holds the range rows at their worst corner. The low range at tt 
 | Tone settled after a low_gain edge, over supply and temperature |  | 78.4 ns (temp=85 vdd=1.62) | 66.9 ns (temp=85 vdd=1.62) |
 <!-- end low_range -->
 
-The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the band rows (S21, S11, the noise figure, K and abs(Delta)) and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. Over those points S11 is -9.89 dB at worst (ss, 1.98 V, -40 C), the noise figure 4.92 dB (ff, 1.62 V, 85 C), K 1.77 and S21 14.9 dB. The error amplifiers hold each stage current within 4.6 % between 1.62 and 1.98 V (benches/review/stages.sp, `make review`), and each amplifier's loop is a row of its own. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.08 dB against 4 dB, and IIP3 on the model is -10.4 dBm at tt against -8 dBm. What is not met stands in signoff/pending with its reason: the two stretch rows, the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the time of the fresh-clone CI. Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4).
+The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the band rows (S21, S11, the noise figure, K and abs(Delta)) and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. Over those points S11 is -9.70 dB at worst (ss, 1.98 V, -40 C), the noise figure 4.90 dB (ff, 1.62 V, 85 C), K 1.72 and S21 14.96 dB. The error amplifiers hold each stage current within 4.6 % between 1.62 and 1.98 V (benches/review/stages.sp, `make review`), and each amplifier's loop is a row of its own. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.04 dB against 4 dB, and IIP3 on the model is -9.13 dBm at tt against -8 dBm. What is not met stands in signoff/pending with its reason: the two stretch rows, the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the time of the fresh-clone CI. Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4). Outside CI, the spread of S21 at 500 MHz over the sign-off corners, the crossings of passives against transistors and the whole supply and temperature range is the goal of benches/crossings/spread.toml, and it is met (doc/crossings.md).
 
 From `signoff run signoff/lna_core.toml`, the drawn core alone passes Magic's and KLayout's DRC and netgen's LVS, its area is 25068 um2, and the layout fault is caught by lvs. The gain from in to y at 500 MHz on its extracted netlist is 20.3 dB at tt, 22.2 dB at ss and 18.2 dB at ff against the 18 dB of row core_gain, and that run ends in SIGNOFF PASS.
 
@@ -117,10 +117,10 @@ The project needs ngspice, Magic, Netgen, the SKY130 kit under PDK_ROOT, Python 
 | `make blocks` | runs the block benches of lna_ref and lna_buffer alone at tt, ss and ff, and the switching points of en and low_gain in lna_bias |
 | `make datasheet` | writes doc/datasheet.md, its plots in doc/plots/ and the first results table above from the last `make check` run (RUN and RUN_COMMAND name another) |
 | `make results` | does what `make datasheet` does, then writes the low range's table above after a range run at tt and ff, and the core's wiring table in doc/lna_core.md |
-| `make crossings` | runs the benches at the crossings of the specification's ranges and writes doc/crossings.md |
+| `make crossings` | runs the benches at the crossings of the specification's ranges, judges the spread of S21 at 500 MHz over the corners and crossings with benches/crossings/spread.toml, and writes doc/crossings.md |
 | `make twotone` | runs the two-tone bench at tt and ss and writes doc/twotone.md and its plot, doc/plots/twotone.png |
 
-`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The whole of .ci/run took 78 minutes on this 8-core machine in a fresh clone, over the 70 minutes that the project allows itself. `signoff run signoff/ibawave.toml` took nearly all of it, 67 minutes for the rows and 7 for the faults, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
+`make check` is the test command, and .ci/run calls it. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. The last whole .ci/run took 84 minutes on this 8-core machine in a fresh clone, over the 70 minutes that the project allows itself; a crossings run shared the machine for its last 38 minutes. `signoff run signoff/ibawave.toml` took nearly all of it, 70 minutes for the rows and 9 for the faults, most of it the transients on the extracted core, and `signoff run signoff/lna_core.toml` under a minute.
 
 In a fresh clone `make venv` must come first, because the benches' posts run in .venv. Single benches then run while designing with `signoff sim signoff/ibawave.toml BENCH --corner tt`.
 

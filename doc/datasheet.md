@@ -44,80 +44,81 @@ The figures below come from `signoff run signoff/ibawave.toml`, read from build/
 |---|---|---|---|---|---|
 | Gain of a 500 MHz tone, whole amplifier in transient, typical corner (tone_gain_typ) | at least 12 dB | 17.1 dB | 17.1 dB | tt | extracted |
 | Gain of a 500 MHz tone, whole amplifier in transient (tone_gain) | at least 12 dB | 17.1 dB | 16.4 dB | ff | extracted |
-| S21, 100 to 900 MHz (s21_band) | at least 12 dB | 16 dB | 15.6 dB | ff | extracted |
-| S21 at 500 MHz, lowest corner (s21_mid) | at least 12 dB | 17.2 dB | 16.5 dB | ff | extracted |
-| S21 at 500 MHz, highest corner; its bar only picks the highest corner for the spread goal (s21_mid_top) | at most 40 dB, stretch | 17.2 dB | 17.9 dB | ss | extracted |
-| S11, 100 to 900 MHz (s11_band) | at most -9 dB | -14.7 dB | -11.4 dB | ss | extracted |
-| Rollett K, 10 MHz to 10 GHz (stab_k) | at least 1 | 2.42 | 1.97 | ss | extracted |
-| Magnitude of the S-matrix determinant, 10 MHz to 10 GHz (stab_delta) | at most 1 | 0.294 | 0.323 | ss | extracted |
-| S21, 100 to 900 MHz, under mismatch at the typical corner (s21_band_mc) | at least 12 dB | 15.6 to 16.6 dB | 15.6 dB | tt sample 11 | extracted |
-| Noise figure, 200 to 900 MHz, from .noise (nf_band) | at most 5 dB | 4.08 dB | 4.75 dB | ff | extracted |
-| Noise figure, 200 to 900 MHz, from .noise, typical corner (nf_typ) | at most 4 dB, stretch | 4.08 dB | 4.08 dB | tt | extracted |
-| Wake-up: 500 MHz output tone within 0.5 dB of settled, after enable (wake) | at most 250 ns | 99.3 ns | 137 ns | ss | extracted |
+| S21, 100 to 900 MHz (s21_band) | at least 12 dB | 16.1 dB | 15.6 dB | ff | extracted |
+| S21 at 500 MHz, lowest corner (s21_mid) | at least 12 dB | 17.3 dB | 16.5 dB | ff | extracted |
+| S21 at 500 MHz, highest corner; its bar only picks the highest corner for the spread goal (s21_mid_top) | at most 40 dB, stretch | 17.3 dB | 17.9 dB | ss | extracted |
+| S11, 100 to 900 MHz (s11_band) | at most -9 dB | -14.3 dB | -11 dB | ss | extracted |
+| Rollett K, 10 MHz to 10 GHz (stab_k) | at least 1 | 2.47 | 1.93 | ss | extracted |
+| Magnitude of the S-matrix determinant, 10 MHz to 10 GHz (stab_delta) | at most 1 | 0.295 | 0.323 | ss | extracted |
+| S21, 100 to 900 MHz, under mismatch at the typical corner (s21_band_mc) | at least 12 dB | 15.6 to 16.7 dB | 15.6 dB | tt sample 10 | extracted |
+| Noise figure, 200 to 900 MHz, from .noise (nf_band) | at most 5 dB | 4.04 dB | 4.75 dB | ff | extracted |
+| Noise figure, 200 to 900 MHz, from .noise, typical corner (nf_typ) | at most 4 dB, stretch | 4.04 dB | 4.04 dB | tt | extracted |
+| Wake-up: 500 MHz output tone within 0.5 dB of settled, after enable (wake) | at most 250 ns | 96.4 ns | 131 ns | ss | extracted |
 | Active supply current (idd_active) | at most 12 mA | 11.7 mA | 11.7 mA | tt | extracted |
-| Power-down supply current (idd_off) | at most 5 uA |  | 1.33 uA | ff | extracted |
-| Reference settled from a zero-current state (ref_start) | at most 250 ns | 86.3 ns | 139 ns | ss | extracted |
-| Reference settled from a zero-current state, under mismatch at the typical corner (ref_start_mc) | at most 250 ns | 78.1 to 106 ns | 106 ns | tt sample 5 | extracted |
-| Model S21 at 500 MHz against the transistors (model_agree) | at most 1 dB | 0.0625 dB | 0.0636 dB | ss | model |
-| IIP3, tones at 500 and 510 MHz, from the model (iip3) | at least -8 dBm, stretch | -10.4 dBm | -13 dBm | ss | model |
-| Wake-up after a 90 ns sleep between bursts (rewake) | at most 250 ns | 99.2 ns | 137 ns | ss | extracted |
+| Power-down supply current (idd_off) | at most 5 uA |  | 1.36 uA | ff | extracted |
+| Reference settled from a zero-current state (ref_start) | at most 250 ns | 108 ns | 132 ns | ss | extracted |
+| Reference settled from a zero-current state, under mismatch at the typical corner (ref_start_mc) | at most 250 ns | 94.3 to 115 ns | 115 ns | tt sample 8 | extracted |
+| Model S21 at 500 MHz against the transistors (model_agree) | at most 1 dB | 0.05 dB | 0.0552 dB | ss | model |
+| IIP3, tones at 500 and 510 MHz, from the model (iip3) | at least -8 dBm, stretch | -9.13 dBm | -12.2 dBm | ss | model |
+| Wake-up after a 90 ns sleep between bursts (rewake) | at most 250 ns | 96.4 ns | 130 ns | ss | extracted |
 | Gain of a 500 MHz tone after a 0.6 V step at the input has lifted in (upset_gain) | at least 12 dB | 17.1 dB | 16.4 dB | ff | extracted |
-| Input 1 dB compression point at 500 MHz, high range (p1db) | at least -25 dBm | -21.6 dBm | -23.9 dBm | ss | extracted |
-| Input 1 dB compression point at 500 MHz, low range (p1db_low) | at least -15 dBm | -10.5 dBm | -13.9 dBm | ss | extracted |
-| S21 at 500 MHz, high range less low range (range_step) | 10 to 14 dB | 12.2 dB | 12.7 dB | ff | extracted |
-| S21 of the high range less the low range, smallest from 100 to 900 MHz (range_step_min) | at least 10 dB | 11.8 dB | 11.1 dB | ss | extracted |
-| S21 of the high range less the low range, largest from 100 to 900 MHz (range_step_max) | at most 14 dB | 12.8 dB | 12.9 dB | ff | extracted |
-| S11 of the low range, 100 to 900 MHz (range_s11) | at most -9 dB | -16.7 dB | -16.1 dB | ss | extracted |
-| Rollett K of the low range, 10 MHz to 10 GHz (range_k) | at least 1 | 16.6 | 14.9 | ss | extracted |
-| Magnitude of the S-matrix determinant of the low range, 10 MHz to 10 GHz (range_delta) | at most 1 | 0.274 | 0.299 | ss | extracted |
-| A -30 dBm tone within 0.5 dB of its settled amplitude after either low_gain edge, the slower (range_switch) | at most 250 ns | 21.3 ns | 38.2 ns | ss | extracted |
-| Wake-up with low_gain high, the low range's own settling after pre counted (wake_low) | at most 250 ns | 104 ns | 142 ns | ss | extracted |
-| Wake-up with low_gain high after a 90 ns sleep between bursts (rewake_low) | at most 250 ns | 104 ns | 165 ns | ss | extracted |
-| S21, 100 to 900 MHz, over supply and temperature (s21_band_supply) | at least 12 dB |  | 14.9 dB | ff temp=85 vdd=1.62 | extracted |
-| S11, 100 to 900 MHz, over supply and temperature (s11_band_supply) | at most -9 dB |  | -9.89 dB | ss temp=-40 vdd=1.98 | extracted |
-| Noise figure, 200 to 900 MHz, from .noise, over supply and temperature (nf_band_supply) | at most 5 dB |  | 4.92 dB | ff temp=85 vdd=1.62 | extracted |
-| Rollett K, 10 MHz to 10 GHz, over supply and temperature (stab_k_supply) | at least 1 |  | 1.77 | ss temp=-40 vdd=1.98 | extracted |
+| Input 1 dB compression point at 500 MHz, high range (p1db) | at least -25 dBm | -21.8 dBm | -24.2 dBm | ss | extracted |
+| Input 1 dB compression point at 500 MHz, low range (p1db_low) | at least -15 dBm | -10.6 dBm | -14 dBm | ss | extracted |
+| S21 at 500 MHz, high range less low range (range_step) | 10 to 14 dB | 12.3 dB | 12.7 dB | ff | extracted |
+| S21 of the high range less the low range, smallest from 100 to 900 MHz (range_step_min) | at least 10 dB | 11.8 dB | 11 dB | ss | extracted |
+| S21 of the high range less the low range, largest from 100 to 900 MHz (range_step_max) | at most 14 dB | 12.9 dB | 13.1 dB | ff | extracted |
+| S11 of the low range, 100 to 900 MHz (range_s11) | at most -9 dB | -16.5 dB | -15.7 dB | ss | extracted |
+| Rollett K of the low range, 10 MHz to 10 GHz (range_k) | at least 1 | 19.7 | 17.7 | ss | extracted |
+| Magnitude of the S-matrix determinant of the low range, 10 MHz to 10 GHz (range_delta) | at most 1 | 0.276 | 0.3 | ss | extracted |
+| A -30 dBm tone within 0.5 dB of its settled amplitude after either low_gain edge, the slower (range_switch) | at most 250 ns | 24.2 ns | 39.2 ns | ss | extracted |
+| Wake-up with low_gain high, the low range's own settling after pre counted (wake_low) | at most 250 ns | 105 ns | 141 ns | ss | extracted |
+| Wake-up with low_gain high after a 90 ns sleep between bursts (rewake_low) | at most 250 ns | 102 ns | 134 ns | ss | extracted |
+| S21, 100 to 900 MHz, over supply and temperature (s21_band_supply) | at least 12 dB |  | 15 dB | ff temp=85 vdd=1.62 | extracted |
+| S11, 100 to 900 MHz, over supply and temperature (s11_band_supply) | at most -9 dB |  | -9.7 dB | ss temp=-40 vdd=1.98 | extracted |
+| Noise figure, 200 to 900 MHz, from .noise, over supply and temperature (nf_band_supply) | at most 5 dB |  | 4.9 dB | ff temp=85 vdd=1.62 | extracted |
+| Rollett K, 10 MHz to 10 GHz, over supply and temperature (stab_k_supply) | at least 1 |  | 1.72 | ss temp=-40 vdd=1.98 | extracted |
 | Magnitude of the S-matrix determinant, 10 MHz to 10 GHz, over supply and temperature (stab_delta_supply) | at most 1 |  | 0.323 | ss temp=-40 vdd=1.62 | extracted |
-| S21 at 500 MHz, high range less low range, over supply and temperature (range_step_supply) | 10 to 14 dB |  | 13.1 dB | ff temp=85 vdd=1.62 | extracted |
+| S21 at 500 MHz, high range less low range, over supply and temperature (range_step_supply) | 10 to 14 dB |  | 13 dB | ff temp=85 vdd=1.62 | extracted |
 | Smallest step from 100 to 900 MHz, over supply and temperature (range_step_min_supply) | at least 10 dB |  | 10.7 dB | ss temp=-40 vdd=1.98 | extracted |
-| Largest step from 100 to 900 MHz, over supply and temperature (range_step_max_supply) | at most 14 dB |  | 13.2 dB | ff temp=85 vdd=1.62 | extracted |
-| S11 of the low range, 100 to 900 MHz, over supply and temperature (range_s11_supply) | at most -9 dB |  | -12.5 dB | ss temp=85 vdd=1.62 | extracted |
-| Rollett K of the low range, 10 MHz to 10 GHz, over supply and temperature (range_k_supply) | at least 1 |  | 14 | ss temp=85 vdd=1.98 | extracted |
-| Magnitude of the S-matrix determinant of the low range, over supply and temperature (range_delta_supply) | at most 1 |  | 0.3 | ss temp=85 vdd=1.62 | extracted |
-| Tone settled after either low_gain edge, over supply and temperature (range_switch_supply) | at most 250 ns |  | 120 ns | ss temp=85 vdd=1.62 | extracted |
-| Input 1 dB compression point at 500 MHz, low range, over supply and temperature (p1db_low_supply) | at least -15 dBm |  | -13.9 dBm | ss temp=-40 vdd=1.62 | extracted |
-| Overshoot of vbp1 after a current step into its master's drain, high range (loop1_overshoot) | at most 20 % | 0.243 % | 0.269 % | ff | extracted |
-| Overshoot of vbp2 after a current step into its master's drain, high range (loop2_overshoot) | at most 20 % | 0.0495 % | 0.109 % | ss | extracted |
-| Overshoot of vbp3m after a current step into its master's drain, high range (loop3_overshoot) | at most 20 % | 10.4 % | 11.3 % | ss | extracted |
-| Overshoot of vbp1 after a current step into its master's drain, low range (loop1_low_overshoot) | at most 20 % | 0.249 % | 0.26 % | ff | extracted |
-| Overshoot of vbp2 after a current step into its master's drain, low range (loop2_low_overshoot) | at most 20 % | 0.0193 % | 0.0718 % | ss | extracted |
-| Overshoot of vbp3m after a current step into its master's drain, low range (loop3_low_overshoot) | at most 20 % | 10.4 % | 11.3 % | ss | extracted |
-| Active supply current, low range (idd_low) | at most 12 mA | 8.8 mA | 8.8 mA | tt | extracted |
+| Largest step from 100 to 900 MHz, over supply and temperature (range_step_max_supply) | at most 14 dB |  | 13.3 dB | ff temp=85 vdd=1.62 | extracted |
+| S11 of the low range, 100 to 900 MHz, over supply and temperature (range_s11_supply) | at most -9 dB |  | -12.3 dB | ss temp=85 vdd=1.62 | extracted |
+| Rollett K of the low range, 10 MHz to 10 GHz, over supply and temperature (range_k_supply) | at least 1 |  | 16.5 | ss temp=85 vdd=1.98 | extracted |
+| Magnitude of the S-matrix determinant of the low range, over supply and temperature (range_delta_supply) | at most 1 |  | 0.302 | ss temp=85 vdd=1.62 | extracted |
+| Tone settled after either low_gain edge, over supply and temperature (range_switch_supply) | at most 250 ns |  | 52.6 ns | ss temp=85 vdd=1.62 | extracted |
+| Input 1 dB compression point at 500 MHz, low range, over supply and temperature (p1db_low_supply) | at least -15 dBm |  | -14 dBm | ss temp=-40 vdd=1.62 | extracted |
+| Overshoot of vbp1 after a current step into its master's drain, high range (loop1_overshoot) | at most 20 % | 0.243 % | 0.27 % | ff | extracted |
+| Overshoot of vbp2 after a current step into its master's drain, high range (loop2_overshoot) | at most 20 % | 0.0428 % | 0.0833 % | ss | extracted |
+| Overshoot of vbp3m after a current step into its master's drain, high range (loop3_overshoot) | at most 20 % | 9.83 % | 10.6 % | ss | extracted |
+| Overshoot of vbp1 after a current step into its master's drain, low range (loop1_low_overshoot) | at most 20 % | 0.242 % | 0.252 % | ff | extracted |
+| Overshoot of vbp2 after a current step into its master's drain, low range (loop2_low_overshoot) | at most 20 % | 0.013 % | 0.05 % | ss | extracted |
+| Overshoot of vbp3m after a current step into its master's drain, low range (loop3_low_overshoot) | at most 20 % | 9.81 % | 10.6 % | ss | extracted |
+| Active supply current, low range (idd_low) | at most 12 mA | 8.72 mA | 8.72 mA | tt | extracted |
 | Reference current under mismatch, sigma over mean (iref_spread) | at most 0.07 | 0.0382 | 0.0382 | tt, sigma/mean of 16 samples | extracted |
-| S21 at 500 MHz under mismatch, sigma (s21_mid_sigma) | at most 0.5 dB | 0.305 dB | 0.305 dB | tt, sigma of 16 samples | extracted |
+| S21 at 500 MHz under mismatch, sigma (s21_mid_sigma) | at most 0.5 dB | 0.301 dB | 0.301 dB | tt, sigma of 16 samples | extracted |
 
-The row idd_active is judged at tt alone. Over the sign-off corners the active supply current is 11.7 mA at tt, read from build/signoff/ibawave/spec/values.csv. build/signoff/ibawave/spec/values.csv holds no active supply current at ss and ff. Over the crossings of the specification's ranges it runs from 8.98 mA at ss_cold_high_supply to 15.2 mA at ff_hot_low_supply, read from build/signoff/crossings/spec/values.csv.
+The row idd_active is judged at tt alone. Over the sign-off corners the active supply current is 11.7 mA at tt, read from build/signoff/ibawave/spec/values.csv. build/signoff/ibawave/spec/values.csv holds no active supply current at ss and ff. No crossings run was read, because build/signoff/crossings/spec/values.csv does not exist (`make crossings` writes it), so the current over the crossings is not given here.
 
-The goal s21_spread_db, row s21_mid_top at its worst corner less row s21_mid at its worst corner, is 1.33 dB, against at most 3 dB.
+The goal s21_spread_db, row s21_mid_top at its worst corner less row s21_mid at its worst corner, is 1.45 dB, against at most 3 dB.
 
 ## Not met
 
 Each row below is missed or not measured in this run. It is listed with its figure under its reason, which is taken from signoff/pending wherever that list gives one.
 
 - In signoff/pending under stretch-nf_typ: a stretch row, printed and gating nothing: the noise figure at tt is 4.08 dB on the extracted core, against 4 dB; the noise budget at this loop gain is 4.3 dB at tt (ibawave architecture, Noise).
-  - Noise figure, 200 to 900 MHz, from .noise, typical corner (nf_typ, noise.nf_max_db): 4.08 dB at tt against at most 4 dB. A stretch row, which gates nothing.
+  - Noise figure, 200 to 900 MHz, from .noise, typical corner (nf_typ, noise.nf_max_db): 4.04 dB at tt against at most 4 dB. A stretch row, which gates nothing.
 - In signoff/pending under stretch-iip3: a stretch row, printed and gating nothing: IIP3 on the model is -10.4 dBm at tt and -13.0 dBm at ss on the extracted core (doc/model.md), against -8 dBm; the two-tone record on transistors, made on an earlier revision, gives -12.5 and -15.5 dBm (doc/twotone.md).
-  - IIP3, tones at 500 and 510 MHz, from the model (iip3, model.iip3_dbm): -13 dBm at ss against at least -8 dBm. A stretch row, which gates nothing.
+  - IIP3, tones at 500 and 510 MHz, from the model (iip3, model.iip3_dbm): -12.2 dBm at ss against at least -8 dBm. A stretch row, which gates nothing.
 
 These open items of signoff/pending are not rows:
 
 - crossings-range_step: make crossings gives a largest low-range step of 15.43 dB at ss with low passives, 85 C and 1.62 V, over 14 dB, and a smallest of 10.7 dB at -40 C and 1.98 V with high passives, so the step spans 4.7 dB against the 4 dB window; holding the stage currents against the supply did not narrow it at the crossings (doc/crossings.md); five recorded attempts in doc/attempts/range.md, attempts 12 to 16, the best span 3.82 dB on the schematic with its smallest step at 9.49 dB.
 - stretch-iip3: a stretch row, printed and gating nothing: IIP3 on the model is -10.4 dBm at tt and -13.0 dBm at ss on the extracted core (doc/model.md), against -8 dBm; the two-tone record on transistors, made on an earlier revision, gives -12.5 and -15.5 dBm (doc/twotone.md).
 - stretch-nf_typ: a stretch row, printed and gating nothing: the noise figure at tt is 4.08 dB on the extracted core, against 4 dB; the noise budget at this loop gain is 4.3 dB at tt (ibawave architecture, Noise).
+- ci-time: the fresh-clone .ci/run took 78 minutes, over the 70 minutes allowed; the rows took 67 of them, the low range's compression over supply and temperature (twelve 4 us transients of about 12 minutes each on the extracted core) and the wake, rewake and upset transients most; shortening those transients where their figures allow is the next step, with no row dropped.
 
 ## Plots
 
-Each plot is drawn from build/signoff/ibawave by ibawave/datasheet.py, with the corners in black (tt), blue (ss) and red (ff). S21 at 500 MHz falls from the high range to the low by 12.2 dB at tt, 11.7 dB at ss and 12.7 dB at ff, read from range_high.s2p and range_low.s2p. Across the band the low range's S21 falls, from 100 to 900 MHz, from 6.2 dB to 3.3 dB at tt, from 7.8 dB to 4.0 dB at ss and from 4.7 dB to 2.7 dB at ff. No row of the specification bounds the low range's S21 away from 500 MHz.
+Each plot is drawn from build/signoff/ibawave by ibawave/datasheet.py, with the corners in black (tt), blue (ss) and red (ff). S21 at 500 MHz falls from the high range to the low by 12.3 dB at tt, 11.8 dB at ss and 12.7 dB at ff, read from range_high.s2p and range_low.s2p. Across the band the low range's S21 falls, from 100 to 900 MHz, from 6.1 dB to 3.1 dB at tt, from 7.8 dB to 3.8 dB at ss and from 4.5 dB to 2.5 dB at ff. No row of the specification bounds the low range's S21 away from 500 MHz.
 
 S21 and S11 against frequency at each corner in both ranges, from each corner's sparam/CORNER/sparam.s2p (high range) and range/CORNER/range_low.s2p (low range). The band from 100 to 900 MHz is shaded. The dotted lines across it are the limits of the high range's S21 row (at least 12 dB) and of the S11 row of either range (at most -9 dB).
 

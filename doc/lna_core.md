@@ -68,11 +68,11 @@ The core is 25068 um2, from `signoff run signoff/lna_core.toml` (figure lna_core
 <!-- wiring -->
 | Net | Estimate in the schematic | Extracted wiring | Largest part |
 |---|---|---|---|
-| in | 10 fF | 281 fF | 178 fF to g1 |
-| n1 | 8 fF | 299 fF | 89 fF to s1p |
-| n2 | 5 fF | 66 fF | 24 fF to vss |
-| y | 8 fF | 84 fF | 16 fF to in |
-| g1 | 3 fF | 300 fF | 178 fF to in |
+| in | 10 fF | 284 fF | 182 fF to g1 |
+| n1 | 8 fF | 298 fF | 89 fF to s1p |
+| n2 | 5 fF | 69 fF | 26 fF to vss |
+| y | 8 fF | 102 fF | 25 fF to vdd |
+| g1 | 3 fF | 300 fF | 182 fF to in |
 <!-- end wiring -->
 
 The in and g1 figures are mostly the fringe of cc1's plates, which adds to cc1 and loads neither node. The largest part of n1's wiring is MP1's drain beside its sources along 74 fingers of 16 um, and n1 carried 320 fF before the drains were strapped in li. The wiring on n1, n2 and y slowed the loop. On an earlier drawing S11 at ss reached -8.8 dB at 900 MHz with the feedback capacitor at 0.24 pF (signoff sim signoff/ibawave.toml sparam --corner ss), so the capacitor was raised to 0.29 pF. The failures met while drawing are rows L1 to L8 of doc/design_review.rst.

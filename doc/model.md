@@ -44,24 +44,24 @@ From `signoff run signoff/ibawave.toml` (the model bench's command.log at each c
 <!-- model -->
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| S21 at 500 MHz, whole chain on transistors | 17.2 dB | 17.9 dB | 16.5 dB |
-| S21 at 500 MHz, model | 17.2 dB | 17.8 dB | 16.5 dB |
-| Size of the model's error | 0.0625 dB | 0.0636 dB | 0.0618 dB |
-| S11 at 500 MHz, model | -21.4 dB | -15.3 dB | -35.6 dB |
-| Noise figure at 500 MHz, model | 3.59 dB | 2.93 dB | 4.24 dB |
-| IIP3, tones at 500 and 510 MHz, model | -10.4 dBm | -13 dBm | -8.31 dBm |
-| Input P1dB at 500 MHz, model | -20.5 dBm | -23.2 dBm | -18.2 dBm |
-| S21 at 500 MHz, low range, model | 4.95 dB | 6.01 dB | 3.87 dB |
-| Noise figure at 500 MHz, low range, model | 17.1 dB | 15.5 dB | 18.6 dB |
-| Input P1dB at 500 MHz, low range, model | -7.53 dBm | -11.5 dBm | -4.96 dBm |
+| S21 at 500 MHz, whole chain on transistors | 17.3 dB | 17.9 dB | 16.5 dB |
+| S21 at 500 MHz, model | 17.2 dB | 17.9 dB | 16.4 dB |
+| Size of the model's error | 0.05 dB | 0.0552 dB | 0.0446 dB |
+| S11 at 500 MHz, model | -20.2 dB | -14.6 dB | -32.6 dB |
+| Noise figure at 500 MHz, model | 3.54 dB | 2.87 dB | 4.2 dB |
+| IIP3, tones at 500 and 510 MHz, model | -9.13 dBm | -12.2 dBm | -6.42 dBm |
+| Input P1dB at 500 MHz, model | -19.3 dBm | -22.6 dBm | -16.4 dBm |
+| S21 at 500 MHz, low range, model | 4.98 dB | 6.06 dB | 3.82 dB |
+| Noise figure at 500 MHz, low range, model | 17 dB | 15.3 dB | 18.5 dB |
+| Input P1dB at 500 MHz, low range, model | -6.39 dBm | -10.9 dBm | -3.13 dBm |
 | Stage 1 transconductance, M1 and MP1 | 80.4 mS | 76.4 mS | 86.5 mS |
-| Stage 2 transconductance, M2 and MP2 | 17.3 mS | 16.3 mS | 19.1 mS |
-| Stage 3 transconductance, M3 | 4.57 mS | 4.72 mS | 4.59 mS |
+| Stage 2 transconductance, M2 and MP2 | 18.7 mS | 17.7 mS | 20.6 mS |
+| Stage 3 transconductance, M3 | 4.53 mS | 4.67 mS | 4.56 mS |
 | Feedback resistance | 502 ohm | 553 ohm | 445 ohm |
-| Feedback capacitance, Cf with the core's own | 312 fF | 351 fF | 276 fF |
-| Gain A from in to y, from the stages alone | 11.6 | 14.4 | 9.25 |
+| Feedback capacitance, Cf with the core's own | 313 fF | 352 fF | 276 fF |
+| Gain A from in to y, from the stages alone | 11.7 | 14.6 | 9.26 |
 <!-- end model -->
 
-Against the transistors, the model's S21 reads 0.14 to 0.15 dB low at each corner. Its IIP3 reads 1.8 dB above the two-tone record's -12.5 dBm at tt and 1.3 dB above its -15.5 dBm at ss; that record was made on the previous revision and sets the two side by side from its own run (doc/twotone.md). The model's P1dB lies within 1.2 dB of the compression bench's in the high range (-21.8, -24.4 and -19.2 dBm at tt, ss and ff in the sign-off run). In the low range it reads 1.9 to 2.9 dB above the bench's -10.3, -13.6 and -7.8 dBm, so the model is not used for the low range's compression. The stages' output and cross terms matter here: with the transconductances' own cubics alone, an earlier form of the model read 3.4 dB above the transistors' IIP3 at tt.
+Against the transistors, the model's S21 is within 0.06 dB at each corner. The two-tone record on transistors (doc/twotone.md) was made on an earlier revision, before MP2's and MP3's units were widened and the buffer's coupling halved, so its IIP3 is not set beside the model's here. The model's P1dB reads 1.6 to 3.0 dB above the compression bench's in the high range (-21.8, -24.2 and -19.4 dBm at tt, ss and ff in the sign-off run) and 3.1 to 4.7 dB above the bench's -10.6, -14.0 and -7.9 dBm in the low range, so the model is not used for compression. The stages' output and cross terms matter here: with the transconductances' own cubics alone, an earlier form of the model read 3.4 dB above the transistors' IIP3 at tt.
 
 The planted fault tests/faults/buffer_sink_net.patch feeds the buffer's sink from n1 instead of n2 in cir/ibawave.spice. The whole chain then loses about 5 dB of S21 at tt (11.6 dB against the model's 16.7 dB, from `signoff sim signoff/ibawave.toml model --corner tt` on a copy with the patch applied), while the model, built from the blocks, does not share the slip, so model_agree fails. The sign-off run's faults check applies the patch and finds the row failed.
