@@ -57,20 +57,20 @@ The first table holds the range rows at their worst corner. The low range at tt 
 <!-- low_range -->
 | Figure | Budget | tt | ff |
 |---|---|---|---|
-| S21 step between the ranges at 500 MHz | 10 to 14 dB | 12.2 dB | 12.7 dB |
+| S21 step between the ranges at 500 MHz | 10 to 14 dB | 12.3 dB | 12.7 dB |
 | Smallest range step, 100 to 900 MHz | at least 10 dB | 11.8 dB | 12.4 dB |
-| Largest range step, 100 to 900 MHz | at most 14 dB | 12.8 dB | 12.9 dB |
-| S11, 100 to 900 MHz, low range | at most -10 dB | -16.7 dB | -18.1 dB |
-| Rollett K, low range | at least 2 | 16.6 | 18.9 |
-| abs(Delta), low range | at most 0.5 | 0.274 | 0.262 |
-| Tone settled after a low_gain edge |  | 21.3 ns | 6.27 ns |
-| S21 step at 500 MHz, over supply and temperature | 10 to 14 dB | 11.5 dB (temp=-40 vdd=1.98) | 11.7 dB (temp=-40 vdd=1.98) |
+| Largest range step, 100 to 900 MHz | at most 14 dB | 12.9 dB | 13.1 dB |
+| S11, 100 to 900 MHz, low range | at most -10 dB | -16.5 dB | -17.9 dB |
+| Rollett K, low range | at least 2 | 19.7 | 22.5 |
+| abs(Delta), low range | at most 0.5 | 0.276 | 0.266 |
+| Tone settled after a low_gain edge |  | 24.2 ns | 11.4 ns |
+| S21 step at 500 MHz, over supply and temperature | 10 to 14 dB | 11.6 dB (temp=-40 vdd=1.98) | 11.8 dB (temp=-40 vdd=1.98) |
 | Smallest range step, over supply and temperature | at least 10 dB | 11 dB (temp=-40 vdd=1.98) | 11.4 dB (temp=-40 vdd=1.98) |
-| Largest range step, over supply and temperature | at most 14 dB | 13.2 dB (temp=85 vdd=1.62) | 13.2 dB (temp=85 vdd=1.62) |
-| S11, low range, over supply and temperature | at most -10 dB | -14.5 dB (temp=85 vdd=1.62) | -16 dB (temp=-40 vdd=1.98) |
-| Rollett K, low range, over supply and temperature | at least 2 | 16.2 (temp=85 vdd=1.98) | 18.9 (temp=85 vdd=1.98) |
-| abs(Delta), low range, over supply and temperature | at most 0.5 | 0.278 (temp=85 vdd=1.62) | 0.29 (temp=-40 vdd=1.98) |
-| Tone settled after a low_gain edge, over supply and temperature |  | 78.4 ns (temp=85 vdd=1.62) | 66.9 ns (temp=85 vdd=1.62) |
+| Largest range step, over supply and temperature | at most 14 dB | 13.3 dB (temp=85 vdd=1.62) | 13.3 dB (temp=85 vdd=1.62) |
+| S11, low range, over supply and temperature | at most -10 dB | -14.4 dB (temp=85 vdd=1.62) | -16 dB (temp=-40 vdd=1.98) |
+| Rollett K, low range, over supply and temperature | at least 2 | 19.2 (temp=85 vdd=1.98) | 22.5 (temp=85 vdd=1.98) |
+| abs(Delta), low range, over supply and temperature | at most 0.5 | 0.28 (temp=85 vdd=1.62) | 0.285 (temp=-40 vdd=1.98) |
+| Tone settled after a low_gain edge, over supply and temperature |  | 30.3 ns (temp=-40 vdd=1.62) | 23.1 ns (temp=-40 vdd=1.62) |
 <!-- end low_range -->
 
 The datasheet, doc/datasheet.md, gives every row of the same run, the mismatch rows under 16 samples at tt and the spread goal among them. That run ends in SIGNOFF PASS: every row of the specification and every own row is met at every corner, and the band rows (S21, S11, the noise figure, K and abs(Delta)) and the range rows also at 1.62 and 1.98 V and -40 and 85 C at each corner. Over those points S11 is -9.70 dB at worst (ss, 1.98 V, -40 C), the noise figure 4.90 dB (ff, 1.62 V, 85 C), K 1.72 and S21 14.96 dB. The error amplifiers hold each stage current within 4.6 % between 1.62 and 1.98 V (benches/review/stages.sp, `make review`), and each amplifier's loop is a row of its own. The chain model agrees with the transistors on S21 at 500 MHz at every corner (row model_agree, doc/model.md). The two stretch rows are printed and missed: the noise figure at tt is 4.04 dB against 4 dB, and IIP3 on the model is -9.13 dBm at tt against -8 dBm. What is not met stands in signoff/pending with its reason: the two stretch rows, the low range's step at crossings of the specification's ranges outside the sign-off corners (doc/crossings.md), and the time of the fresh-clone CI. Every bench of the run reaches its operating point without ngspice's transient fallback (design review, row U4). Outside CI, the spread of S21 at 500 MHz over the sign-off corners, the crossings of passives against transistors and the whole supply and temperature range is the goal of benches/crossings/spread.toml, and it is met (doc/crossings.md).
