@@ -109,7 +109,7 @@ xma3a oa3 md3 ta3 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=1
 xma3b vbp3m iref ta3 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xma3c oa3 oa3 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma3d vbp3m oa3 vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm3 vdd vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=160 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61 $ the dominant pole of vbp3m's loop, which has no bypass of its own ahead of the filter: 3.1 pF at tt, 3.4 pF at ss. eight fingers, since the master of two 4 um fingers a unit gives the loop more gain than a 4 um finger did
+xcm3 vdd vbp3m vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=160 nf=8 ad=23.2 as=26.1 pd=162.32 ps=182.61 $ the dominant pole of vbp3m's loop, which has no bypass of its own ahead of the filter: 3.1 pF at tt, 3.4 pF at ss. eight fingers hold its overshoot to 13.5 % at worst over the corners and crossings
 
 * vbp1 boost for pre
 * twelve more master units, diode-connected while boost is high, slew the 9.4 pF (10.5 pF at ss) that
